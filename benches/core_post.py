@@ -20,7 +20,7 @@ def main():
     names = ["time", "ch1", "ch2", "sel", *(f"{pin}{copy}" for copy in range(1, 5) for pin in ("inp", "inn")),
              *(f"{copy}.{node}" for copy in ("xheld_pos", "xheld_neg", "xfill_pos", "xfill_neg") for node in ("intp", "intn")),
              *(f"{copy}.xfill.{node}" for copy in ("xheld_pos", "xheld_neg") for node in ("c1p", "c1n", "c2p", "c2n")),
-             "xfill_pos.xfill.s1", "xfill_pos.xfill.s2", "xfill_pos.xfill.xmux.d1p", "xfill_pos.xfill.xmux.d2p"]
+             "xfill_pos.xfill.s1", "xfill_pos.xfill.s2", "xfill_pos.xfill.d1p", "xfill_pos.xfill.d2p"]
     data = read_columns(run_folder() / "core.txt", names)
     time = data["time"]
 
@@ -70,7 +70,7 @@ def main():
     opening = []
     for moment in to_two:
         outgoing = first_after("xfill_pos.xfill.s1", float(np.interp(moment, time, data["xfill_pos.intp"])) + threshold, -1, [moment])
-        incoming = first_after("xfill_pos.xfill.s1", float(np.interp(moment, time, data["xfill_pos.xfill.xmux.d2p"])) + threshold, -1, [moment])
+        incoming = first_after("xfill_pos.xfill.s1", float(np.interp(moment, time, data["xfill_pos.xfill.d2p"])) + threshold, -1, [moment])
         opening.append(abs(outgoing[0] - incoming[0]))
 
     settled = (time >= end - 4e-6) & (time < end - 3e-6)

@@ -52,7 +52,7 @@ vsen2n sen2n o2n dc 0 ac 0
 isen2p 0 o2p dc 0 ac 0
 isen2n 0 o2n dc 0 ac 0
 
-xmux c1p c1n c2p c2n intp intn s1 s2 0 fillin_mux
+xmux c1p c1n c2p c2n intp intn d1p d1n d2p d2n s1 s2 0 fillin_mux
 
 * estimated wire loads of the core
 xw1 a1p 0 cparasitic c=5f

@@ -16,7 +16,8 @@ xa2 a2p a2n o2p o2n o2p o2n ib2 vdd vss aux_ota
 xco2 o2p o2n c2p c2n p2xb p2sb vss chopper
 
 * selector, channel 1 while sel is low
-xmux c1p c1n c2p c2n intp intn s1 s2 vss fillin_mux
+* the dummy nodes are nets of this level, so that a bench can probe them in the extraction
+xmux c1p c1n c2p c2n intp intn d1p d1n d2p d2n s1 s2 vss fillin_mux
 
 * estimated wire loads
 xw1 a1p vss cparasitic c=5f

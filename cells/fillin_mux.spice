@@ -1,4 +1,4 @@
-.subckt fillin_mux c1p c1n c2p c2n intp intn sa sb vss
+.subckt fillin_mux c1p c1n c2p c2n intp intn d1p d1n d2p d2n sa sb vss
 
 * channel 1 to the integrator on sa, to its dummy on sb
 xs1p c1p sa intp vss sg13_hv_nmos w=2u l=0.45u ; 1.76 kohm and 7.2 fc at w=2u, switch table
