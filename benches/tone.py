@@ -19,6 +19,7 @@ PRESENT = (199e3, 1e3, 50e3, 100e3, 200e3)
 SIM_ARGS = re.compile(r'sim_args\s*=\s*\[\s*"([^"]+)"', re.I)
 WRDATA = re.compile(r"^(\s*wrdata\s+)tone\.txt(?=\s)", re.I | re.M)
 INCLUDE = re.compile(r"^\.include\s+['\"]?\$ROOT/([^'\"\s]+)['\"]?\s*$", re.I | re.M)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends\b", re.I | re.M | re.S)
 LOG_ERROR = re.compile(r"\berror\b|\bfatal\b|unable to open|cannot open|mismatched|timestep too small|aborted|^\s*\.?meas.*failed", re.I)
 
 EPILOG = """\
@@ -76,6 +77,25 @@ def deck(mode, header, netlist, body):
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n.param hold_level={MODES[mode]}\n{body}'
 
 
+def check_drawn(netlist, cell):
+    """Fail unless the netlist defines CELL flat, as an extraction does, with none of the project's own cells inside."""
+    bodies = [match[2] for match in SUBCKT.finditer(netlist) if match[1].lower() == cell.lower()]
+    if not bodies:
+        raise ValueError(f"the netlist does not define {cell}")
+    own = {path.stem.lower() for path in (ROOT / "cells").glob("*.spice")}
+    devices = 0
+    for line in bodies[0].splitlines():
+        words = line.split()
+        if not words or not words[0][0].lower() == "x":
+            continue
+        names = {word.lower() for word in words[1:] if "=" not in word}
+        if names & own:
+            raise ValueError(f"{cell} in the netlist is the schematic, not its extraction: {words[0]} is a cell of the project's own")
+        devices += 1
+    if devices == 0:
+        raise ValueError(f"{cell} in the netlist holds no devices")
+
+
 def log_errors(text):
     """Lines of an ngspice log that void its run."""
     return [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
@@ -110,10 +130,14 @@ def main():
     parser = Parser(description="Tone bench: the 1 kHz tone against the 199 kHz carrier with the selector held and in fill-in.",
                     epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--body", default=str(ROOT / "benches" / "tone.sp"), help="deck body (default benches/tone.sp)")
+    parser.add_argument("--drawn", action="append", default=[], metavar="CELL",
+                        help="a drawn cell whose extraction the netlist must hold, flat (repeatable)")
     options = parser.parse_args()
 
     folder = run_folder()
     header, netlist = signoff_file("SIGNOFF_HEADER"), signoff_file("SIGNOFF_NETLIST")
+    for cell in options.drawn:
+        check_drawn(netlist.read_text(errors="replace"), cell)
     body_path = Path(options.body)
     if not body_path.is_file():
         raise ValueError(f"body {body_path} is missing")

@@ -229,9 +229,7 @@ def test_cosim_file_is_linked_in_lower_case(ngspice, tmp_path):
     folder.mkdir()
     subprocess.run(["iverilog", "-g2012", "-o", str(build / "Divider.vvp"), str(CASES / "divider.v")], check=True)
 
-    spec = importlib.util.spec_from_file_location("tone_bench", ROOT / "benches" / "tone.py")
-    tone = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(tone)
+    tone = tone_module()
     deck = tone.cosim_links((CASES / "cosim.sp").read_text().replace("$VVP", str(build / "Divider.vvp")), folder)
     assert 'sim_args=["./divider.vvp"]' in deck
     assert (folder / "divider.vvp").resolve() == build / "Divider.vvp"
@@ -244,3 +242,38 @@ def test_cosim_file_is_linked_in_lower_case(ngspice, tmp_path):
 
     with pytest.raises(ValueError, match="missing"):
         tone.cosim_links('.model x d_cosim sim_args=["/absent/Divider.vvp"]', folder)
+
+
+def tone_module():
+    spec = importlib.util.spec_from_file_location("tone_bench", ROOT / "benches" / "tone.py")
+    tone = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(tone)
+    return tone
+
+
+FLAT_CORE = """\
+.subckt fillin_core inp inn ch1 ch2 sel intp intn ib1 ib2 vdd vlogic vss
+X0 a1p p1s inp vss sg13_hv_nmos w=1u l=0.45u
+X1 intp s1 c1p vss sg13_hv_nmos w=2u l=0.45u
+C0 intp vss 3.1f
+.ends
+"""
+
+
+def test_drawn_core_is_accepted_only_flat():
+    tone = tone_module()
+    tone.check_drawn(".subckt other a b\n.ends\n" + FLAT_CORE, "fillin_core")
+
+    schematic = FLAT_CORE.replace("X1 intp s1 c1p vss sg13_hv_nmos w=2u l=0.45u",
+                                  "xa1 a1p a1n o1p o1n o1p o1n ib1 vdd vss aux_ota")
+    with pytest.raises(ValueError, match="schematic"):
+        tone.check_drawn(schematic, "fillin_core")
+    with pytest.raises(ValueError, match="does not define"):
+        tone.check_drawn(FLAT_CORE, "amp_core")
+    with pytest.raises(ValueError, match="no devices"):
+        tone.check_drawn(".subckt fillin_core a b\nC0 a b 1f\n.ends\n", "fillin_core")
+
+
+def test_tone_drawn_cell_missing_fails(tmp_path):
+    status, _, stderr = bench("tone.py", tmp_path, "--body", CASES / "tone_body.sp", "--drawn", "fillin_core", **tone_environment())
+    assert status != 0 and "does not define fillin_core" in stderr
