@@ -40,13 +40,13 @@ WELL_MARGIN = 0.62     # NW.a enclosure of p+ activ and ntap
 # for nmos and the well of its row segment for pmos
 
 AUX = {
-    "mb": ("n", 1, 8, 1, "ib ib vss"),
-    "mbt": ("n", 1, 8, 1, "pt ib vss"),
-    "mbp": ("n", 0.5, 8, 1, "pc ib vss"),
+    "mb": ("n", 1.5, 8, 1, "ib ib vss"),
+    "mbt": ("n", 1.5, 8, 1, "pt ib vss"),
+    "mbp": ("n", 0.75, 8, 1, "pc ib vss"),
     "mpt": ("p", 2, 4, 1, "pt pt vdd"),
-    "mpc": ("p", 0.5, 8, 1, "pc pc vdd"),
+    "mpc": ("p", 0.5, 4, 1, "pc pc vdd"),
     "mbn": ("p", 1, 4, 1, "nc pt vdd"),
-    "mnc": ("n", 0.5, 24, 1, "nc nc vss"),
+    "mnc": ("n", 0.5, 20, 1, "nc nc vss"),
     "mbr": ("p", 1, 4, 1, "vr pt vdd"),
     "mr1": ("n", 4, 1, 2, "vr vr vr1"),
     "mr2": ("n", 4, 1, 2, "vr1 vr1 vss"),
@@ -56,18 +56,18 @@ AUX = {
     "m1b": ("p", 20, 0.5, 4, "foldn inp tail"),
     "m2a": ("p", 20, 0.5, 4, "foldp inn tail"),
     "m2b": ("p", 20, 0.5, 4, "foldp inn tail"),
-    "m3": ("n", 4, 8, 2, "foldn ib vss"),
-    "m4": ("n", 4, 8, 2, "foldp ib vss"),
+    "m3": ("n", 6, 8, 2, "foldn ib vss"),
+    "m4": ("n", 6, 8, 2, "foldp ib vss"),
     "m5": ("n", 4, 1, 2, "outn nc foldn"),
     "m6": ("n", 4, 1, 2, "outp nc foldp"),
     "m7": ("p", 4, 1, 2, "outn pc topn"),
     "m8": ("p", 4, 1, 2, "outp pc topp"),
     "m9": ("p", 6, 4, 2, "topn cm vdd"),
     "m10": ("p", 6, 4, 2, "topp cm vdd"),
-    "mct": ("n", 1, 8, 1, "ct ib vss"),
-    "m11a": ("n", 6, 1, 2, "sx senp ct"),
-    "m11b": ("n", 6, 1, 2, "sx senn ct"),
-    "m12": ("n", 12, 1, 4, "cm vr ct"),
+    "mct": ("n", 1.5, 8, 1, "ct ib vss"),
+    "m11a": ("n", 2, 1, 2, "sx senp ct"),
+    "m11b": ("n", 2, 1, 2, "sx senn ct"),
+    "m12": ("n", 4, 1, 4, "cm vr ct"),
     "m13": ("p", 2, 4, 1, "cm cm vdd"),
     "m14": ("p", 2, 4, 1, "sx sx vdd"),
 }
@@ -239,115 +239,127 @@ CAP_SIZE = 26.0
 # wiring
 # CHANNELS: the metal2 tracks above each row, bottom up, each a list of nets
 # that share it side by side; every pin of the row drops a metal3 stub onto
-# its net's track. SPINES: metal4 verticals (net, x, rows) that land on the
+# its net's track. SPINES: metal3 verticals (net, x, rows) that land on the
 # net's track in each listed row's channel. DROPS: the capacitor plates'
-# via stacks (capacitor, plate, x, row) onto their net's track.
+# via stacks (capacitor, plate, x, row) onto their net's track. EXTENTS:
+# tracks drawn past their reach; intp and intn span the whole multiplexer,
+# so that every selector stub crosses both alike.
 
 CHANNELS = {
     "res_a": [
         "m1 d1p d2p m2",
     ],
     "res_b": [
-        "m1 vss m2",
-        "d1n d2n",
+        "m1 d1n d2n m2",
+        "vss",
     ],
     "nmux": [
-        "vss",
         "a1.foldn intp a2.foldn",
-        "a1.nc d1p d2p a2.nc",
-        "o1n c1p c2p o2n",
-        "a1.foldp intn a2.foldp",
-        "o1p s2 o2p",
+        "a1.nc intn a2.nc",
+        "o1n d1p d2p o2n",
+        "a1.foldp d1n d2n a2.foldp",
+        "o1p c1n c2n o2p",
+        "c1p c2p",
+        "vss",
+        "s2",
         "s1",
-        "c1n c2n",
-        "d1n d2n",
     ],
     "nsink": [
-        "vss",
-        "ib1 a1.foldp a1.cm a2.cm a2.foldp ib2",
-        "a1.foldn a2.foldn",
-        "o1p o2p",
-        "a1.vr a2.vr",
-        "o1n o2n",
-        "a1.ct a2.ct",
+        "ib1 a1.foldp a1.ct a2.ct a2.foldp ib2",
+        "a1.foldn a1.cm a2.cm a2.foldn",
         "a1.sx a2.sx",
+        "a1.vr a2.vr",
+        "o1p o2p",
+        "o1n o2n",
+        "vss",
     ],
     "nbias": [
-        "vss",
         "ib1 a1.ct a2.ct ib2",
-        "a1.pt a1.pc a1.vr a2.vr a2.pc a2.pt",
-        "a1.vr1 a2.vr1",
+        "a1.vr a2.vr",
+        "a1.pt a1.pc a1.vr1 a2.vr1 a2.pc a2.pt",
+        "vss",
     ],
     "pair1": [
-        "p1s a1.foldp a2.foldp p2s",
-        "p1x a1.foldn a2.foldn p2x",
-        "vss",
+        "a1.foldp a2.foldp",
         "a1p a2p",
-        "inp",
         "a1n a2n",
-        "inn",
-        "vdd",
+        "a1.foldn a2.foldn",
         "a1.tail a2.tail",
+        "",
+        "inp",
+        "",
+        "inn",
+        "",
+        "vdd",
+        "vss",
+        "p1s p2s",
+        "p1x p2x",
     ],
     "pair2": [
-        "p1sb a1.foldp p2sb",
-        "p1xb a2.foldp p2xb",
-        "o1p a1.foldn o2p",
-        "vss",
-        "c1p a2.foldn c2p",
-        "c1n a1p c2n",
-        "o1n a2p o2n",
-        "vdd",
-        "a1n",
+        "c1p a1p c2p",
+        "o1p a2p o2p",
+        "c1n a1.foldn c2n",
+        "o1n a1n o2n",
+        "a1.foldp",
+        "a2.foldp",
+        "a2.foldn",
         "a2n",
-        "a2.tail",
         "a1.tail",
+        "a2.tail",
+        "vdd",
+        "vss",
+        "p1sb p2sb",
+        "p1xb p2xb",
     ],
     "pload": [
-        "vdd",
-        "a1.pt a1.cm a2.cm a2.pt",
+        "a1.pt a1.pc a2.pc a2.pt",
         "a1.tail a2.tail",
-        "a1.topn a1.topp a2.topp a2.topn",
-        "a1.pc a2.pc",
+        "a1.cm a2.cm",
         "o1p o2p",
+        "a1.topn a1.topp a2.topp a2.topn",
         "o1n o2n",
+        "vdd",
     ],
     "pbias": [
+        "a1.pt a1.cm a2.cm a2.pt",
+        "a1.nc a2.nc",
+        "a1.sx a2.sx",
+        "a1.vr a2.vr",
+        "a1.pc a2.pc",
         "vdd",
-        "a1.pt a1.vr a1.cm a2.cm a2.vr a2.pt",
-        "a1.pc a1.nc a1.sx a2.sx a2.nc a2.pc",
     ],
     "drv_n": [
-        "d1.lt d1.fba p1xb sel ds.na ds.fba s1b p2xb d2.fba d2.lt",
         "vss",
-        "d1.lb d1.fbb s2 ds.nb s1 d2.fbb d2.lb",
+        "d1.lt d1.fba p1xb s2 ds.nb s1 p2xb d2.fba d2.lt",
+        "d1.lb d1.fbb sel ds.na s1b d2.fbb d2.lb",
         "d1.inb d1.na p1x ds.lb ds.fbb p2x d2.na d2.inb",
         "ch1 p1sb d1.nb ds.lt d2.nb p2sb ch2",
         "p1s ds.inb s2b p2s",
+        "ds.fba",
     ],
     "drv_nd": [
         "vss",
-        "p1s d1.fba d1.fbb s2 ds.da1 ds.fba s1 d2.fbb d2.fba p2s",
-        "d1.da1 p1x d1.db1 ds.fbb d2.db1 p2x d2.da1",
+        "p1s d1.fba d1.fbb ds.da1 ds.fba ds.fbb d2.fbb d2.fba p2s",
+        "d1.da1 p1x d1.db1 s2 s1 d2.db1 p2x d2.da1",
         "ds.db1",
     ],
     "drv_p": [
-        "d1.lt d1.fba p1xb vlogic p2xb d2.fba d2.lt",
         "vdd",
+        "vlogic",
+        "d1.lt d1.fba p1xb s2 ds.nb1 s1 p2xb d2.fba d2.lt",
         "d1.lb d1.fbb ds.lt ds.inb d2.fbb d2.lb",
         "d1.inb ds.lb ds.fbb d2.inb",
         "ch1 sel ch2",
-        "d1.na1 d1.na p1x s2 ds.nb1 s1 p2x d2.na d2.na1",
-        "p1sb d1.nb ds.na1 ds.na d2.nb p2sb",
-        "p1s d1.nb1 s2b d2.nb1 p2s",
-        "ds.fba",
+        "d1.na1 d1.na p1x ds.na1 ds.na p2x d2.na d2.na1",
+        "p1sb d1.nb s2b d2.nb p2sb",
+        "p1s d1.nb1 ds.fba d2.nb1 p2s",
         "ds.nb",
         "s1b",
     ],
     "drv_pd": [
         "vdd",
-        "p1s p1x s2 s1 p2x p2s",
-        "d1.da1 d1.fba d1.fbb ds.da1 ds.fba d2.fbb d2.fba d2.da1",
+        "p1s p1x s2 ds.da1 s1 p2x p2s",
+        "d1.da1 d1.fba d1.fbb ds.fba d2.fbb d2.fba d2.da1",
         "d1.db1 ds.db1 d2.db1",
         "ds.fbb",
     ],
@@ -355,90 +367,90 @@ CHANNELS = {
 SPINES = [
     ("vss", -22.2, ['res_b', 'nmux', 'nsink', 'nbias', 'pair1', 'pair2', 'drv_n', 'drv_nd']),
     ("vss", 22.2, ['res_b', 'nmux', 'nsink', 'nbias', 'pair1', 'pair2', 'drv_n', 'drv_nd']),
-    ("vdd", -9.55, ['pair1', 'pair2', 'pload', 'pbias', 'drv_p', 'drv_pd']),
-    ("vdd", 9.55, ['pair1', 'pair2', 'pload', 'pbias', 'drv_p', 'drv_pd']),
+    ("vdd", -27.85, ['pair1', 'pair2', 'pload', 'pbias', 'drv_p', 'drv_pd']),
+    ("vdd", 27.85, ['pair1', 'pair2', 'pload', 'pbias', 'drv_p', 'drv_pd']),
     ("p1s", -63.88, ['pair1', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
     ("p2s", 63.88, ['pair1', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
     ("p1x", -46.8, ['pair1', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
     ("p2x", 46.8, ['pair1', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("s1", 19.015, ['nmux', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("s2", -19.015, ['nmux', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("a1.foldn", -14.16, ['nmux', 'nsink', 'pair1', 'pair2']),
-    ("a2.foldn", 14.16, ['nmux', 'nsink', 'pair1', 'pair2']),
-    ("a1.foldp", -15.44, ['nmux', 'nsink', 'pair1', 'pair2']),
-    ("a2.foldp", 15.44, ['nmux', 'nsink', 'pair1', 'pair2']),
+    ("s1", 30.965, ['nmux', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
+    ("s2", -30.965, ['nmux', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
+    ("a1.foldn", -18.21, ['nmux', 'nsink', 'pair1', 'pair2']),
+    ("a2.foldn", 18.21, ['nmux', 'nsink', 'pair1', 'pair2']),
+    ("a1.foldp", -25.99, ['nmux', 'nsink', 'pair1', 'pair2']),
+    ("a2.foldp", 25.99, ['nmux', 'nsink', 'pair1', 'pair2']),
     ("d1.fba", -59.635, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
     ("d2.fba", 59.635, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
     ("d1.fbb", -51.93, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
     ("d2.fbb", 51.93, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
     ("ds.fba", 3.85, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
     ("ds.fbb", 5.96, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("o1n", -18.29, ['nmux', 'nsink', 'pair2', 'pload']),
-    ("o2n", 18.29, ['nmux', 'nsink', 'pair2', 'pload']),
-    ("o1p", -26.24, ['nmux', 'nsink', 'pair2', 'pload']),
-    ("o2p", 26.24, ['nmux', 'nsink', 'pair2', 'pload']),
-    ("a1.cm", -11.8, ['nsink', 'pload', 'pbias']),
-    ("a2.cm", 11.8, ['nsink', 'pload', 'pbias']),
-    ("a1.pc", -29.61, ['nbias', 'pload', 'pbias']),
-    ("a2.pc", 29.61, ['nbias', 'pload', 'pbias']),
-    ("a1.pt", -40.29, ['nbias', 'pload', 'pbias']),
-    ("a2.pt", 40.29, ['nbias', 'pload', 'pbias']),
-    ("a1.tail", -4.65, ['pair1', 'pair2', 'pload']),
-    ("a2.tail", 4.65, ['pair1', 'pair2', 'pload']),
-    ("a1.vr", -19.85, ['nsink', 'nbias', 'pbias']),
-    ("a2.vr", 19.85, ['nsink', 'nbias', 'pbias']),
+    ("o1n", -26.79, ['nmux', 'nsink', 'pair2', 'pload']),
+    ("o2n", 26.79, ['nmux', 'nsink', 'pair2', 'pload']),
+    ("o1p", -34.79, ['nmux', 'nsink', 'pair2', 'pload']),
+    ("o2p", 34.79, ['nmux', 'nsink', 'pair2', 'pload']),
+    ("a1.cm", -4.97, ['nsink', 'pload', 'pbias']),
+    ("a2.cm", 4.97, ['nsink', 'pload', 'pbias']),
+    ("a1.pc", -36.96, ['nbias', 'pload', 'pbias']),
+    ("a2.pc", 36.96, ['nbias', 'pload', 'pbias']),
+    ("a1.pt", -40.49, ['nbias', 'pload', 'pbias']),
+    ("a2.pt", 40.49, ['nbias', 'pload', 'pbias']),
+    ("a1.tail", -9.5, ['pair1', 'pair2', 'pload']),
+    ("a2.tail", 9.5, ['pair1', 'pair2', 'pload']),
+    ("a1.vr", -41.3, ['nsink', 'nbias', 'pbias']),
+    ("a2.vr", 41.3, ['nsink', 'nbias', 'pbias']),
     ("p1sb", -61.845, ['pair2', 'drv_n', 'drv_p']),
     ("p2sb", 61.845, ['pair2', 'drv_n', 'drv_p']),
     ("p1xb", -52.975, ['pair2', 'drv_n', 'drv_p']),
     ("p2xb", 52.975, ['pair2', 'drv_n', 'drv_p']),
     ("a1.ct", -7.76, ['nsink', 'nbias']),
     ("a2.ct", 7.76, ['nsink', 'nbias']),
-    ("a1.nc", -27.61, ['nmux', 'pbias']),
-    ("a2.nc", 27.61, ['nmux', 'pbias']),
-    ("a1.sx", -10.41, ['nsink', 'pbias']),
-    ("a2.sx", 10.41, ['nsink', 'pbias']),
-    ("a1n", -12.28, ['pair1', 'pair2']),
-    ("a2n", 12.28, ['pair1', 'pair2']),
+    ("a1.nc", -44.46, ['nmux', 'pbias']),
+    ("a2.nc", 44.46, ['nmux', 'pbias']),
+    ("a1.sx", -42.67, ['nsink', 'pbias']),
+    ("a2.sx", 42.67, ['nsink', 'pbias']),
+    ("a1n", -11.63, ['pair1', 'pair2']),
+    ("a2n", 11.63, ['pair1', 'pair2']),
     ("a1p", -13.3, ['pair1', 'pair2']),
     ("a2p", 13.3, ['pair1', 'pair2']),
-    ("c1n", -14.66, ['nmux', 'pair2']),
-    ("c2n", 14.66, ['nmux', 'pair2']),
-    ("c1p", -15.94, ['nmux', 'pair2']),
-    ("c2p", 15.94, ['nmux', 'pair2']),
+    ("c1n", -33.01, ['nmux', 'pair2']),
+    ("c2n", 33.01, ['nmux', 'pair2']),
+    ("c1p", -35.59, ['nmux', 'pair2']),
+    ("c2p", 35.59, ['nmux', 'pair2']),
     ("ch1", -73.305, ['drv_n', 'drv_p']),
     ("ch2", 73.305, ['drv_n', 'drv_p']),
-    ("d1.da1", -66.97, ['drv_nd', 'drv_pd']),
-    ("d2.da1", 66.97, ['drv_nd', 'drv_pd']),
-    ("d1.db1", -41.61, ['drv_nd', 'drv_pd']),
-    ("d2.db1", 41.61, ['drv_nd', 'drv_pd']),
+    ("d1.da1", -66.92, ['drv_nd', 'drv_pd']),
+    ("d2.da1", 66.92, ['drv_nd', 'drv_pd']),
+    ("d1.db1", -42.61, ['drv_nd', 'drv_pd']),
+    ("d2.db1", 42.61, ['drv_nd', 'drv_pd']),
     ("d1.inb", -78.345, ['drv_n', 'drv_p']),
     ("d2.inb", 78.345, ['drv_n', 'drv_p']),
-    ("d1.lb", -78.83, ['drv_n', 'drv_p']),
-    ("d2.lb", 78.83, ['drv_n', 'drv_p']),
-    ("d1.lt", -79.98, ['drv_n', 'drv_p']),
-    ("d2.lt", 79.98, ['drv_n', 'drv_p']),
+    ("d1.lb", -79.98, ['drv_n', 'drv_p']),
+    ("d2.lb", 79.98, ['drv_n', 'drv_p']),
+    ("d1.lt", -80.83, ['drv_n', 'drv_p']),
+    ("d2.lt", 80.83, ['drv_n', 'drv_p']),
     ("d1.na", -57.565, ['drv_n', 'drv_p']),
     ("d2.na", 57.565, ['drv_n', 'drv_p']),
-    ("d1.nb", -51.465, ['drv_n', 'drv_p']),
-    ("d2.nb", 51.465, ['drv_n', 'drv_p']),
+    ("d1.nb", -51.115, ['drv_n', 'drv_p']),
+    ("d2.nb", 51.115, ['drv_n', 'drv_p']),
     ("d1n", -2.98, ['res_b', 'nmux']),
     ("d2n", 2.98, ['res_b', 'nmux']),
     ("d1p", -7.21, ['res_a', 'nmux']),
     ("d2p", 7.21, ['res_a', 'nmux']),
-    ("ds.da1", -12.83, ['drv_nd', 'drv_pd']),
-    ("ds.db1", 12.53, ['drv_nd', 'drv_pd']),
+    ("ds.da1", -12.78, ['drv_nd', 'drv_pd']),
+    ("ds.db1", 11.53, ['drv_nd', 'drv_pd']),
     ("ds.inb", -7.345, ['drv_n', 'drv_p']),
     ("ds.lb", -17.035, ['drv_n', 'drv_p']),
     ("ds.lt", -14.585, ['drv_n', 'drv_p']),
-    ("ds.na", -0.42, ['drv_n', 'drv_p']),
-    ("ds.nb", 8.1, ['drv_n', 'drv_p']),
+    ("ds.na", 8.13, ['drv_n', 'drv_p']),
+    ("ds.nb", 10.25, ['drv_n', 'drv_p']),
     ("ib1", -43.48, ['nsink', 'nbias']),
     ("ib2", 43.48, ['nsink', 'nbias']),
     ("m1", -83.17, ['res_a', 'res_b']),
     ("m2", 83.17, ['res_a', 'res_b']),
-    ("s1b", 10.26, ['drv_n', 'drv_p']),
-    ("s2b", 1.74, ['drv_n', 'drv_p']),
-    ("sel", -21.505, ['drv_n', 'drv_p']),
+    ("s1b", 15.46, ['drv_n', 'drv_p']),
+    ("s2b", 16.29, ['drv_n', 'drv_p']),
+    ("sel", -19.005, ['drv_n', 'drv_p']),
 ]
 DROPS = [
     ('mux.cm1', 'top', -60.0, 'res_b'),
@@ -460,6 +472,10 @@ LABELS = {
     "vlogic": "drv_p",
     "vss": "nmux",
 }
+EXTENTS = {
+    ("nmux", "intn"): (-9.0, 9.0),
+    ("nmux", "intp"): (-9.0, 9.0),
+}
 
 
 
@@ -469,8 +485,7 @@ def snap(value):
 
 
 def size(value):
-    text = f"{value:g}"
-    return f"{text}u"
+    return f"{value:g}u"
 
 
 def pcell_of(kind, w, l, ng):
@@ -519,7 +534,6 @@ def generate(kind, w, l, ng):
 
 class Master:
     def __init__(self, kind, w, l, ng):
-        self.kind = kind
         key, path = generate(kind, w, l, ng)
         library = gdstk.read_gds(str(path))
         cell = next(c for c in library.cells if c.name == "device")
@@ -552,8 +566,6 @@ class Master:
             self.width = y1 - y0
             self.height = w
             self.pads = [((p[1] + p[3]) / 2, (p[0] + p[2]) / 2) for p in pads]
-        elif kind == "cmim":
-            self.width = self.height = w
 
 
 class Layout:
@@ -622,7 +634,7 @@ class Layout:
         self.pin(row, x + 0.5, y + 0.5, net, widen=False)
         return 1.0, 1.0
 
-    def place_rppd(self, row, name, x, y, flip):
+    def place_rppd(self, row, name, x, y):
         kind, w, l, ng, nets = DEVICES[name]
         master = self.master("rppd", w, l, 0)
         origin = x + master.span[1]
@@ -633,8 +645,8 @@ class Layout:
         return master.width, master.height
 
 
+# channel 2 mirrors the channel 1 group before it
 def expand(rows):
-    """Rows as (row, [(x, flip, entry)]) with channel 2 mirrored."""
     result = []
     for row, groups in rows:
         placed = []
@@ -695,7 +707,7 @@ def draw():
                     kind = "ntap1" if entry.endswith("ntap") else "ptap1"
                     _, height = layout.place_tap(row, kind, well if well else "vss", cursor, y)
                 elif DEVICES[entry][0] == "rppd":
-                    _, height = layout.place_rppd(row, entry, cursor, y, turned)
+                    _, height = layout.place_rppd(row, entry, cursor, y)
                 else:
                     _, height = layout.place_mos(row, entry, cursor, y, turned)
                     if row not in layout.mos_rows:
@@ -746,16 +758,13 @@ def wire(layout):
             layout.square(VIA2, x, top, 0.095)
             metal3.append((x, y - 0.145, top + 0.145, net))
 
-    # spines on metal4 between the channels
+    # spines between the channels, clear of every stub in the rows they cross
     for net, x, rows in SPINES:
         levels = [land(row, net, x) for row in rows]
-        layout.rect(METAL4, x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
-        metal4.append((x, min(levels) - 0.145, max(levels) + 0.145, net))
+        layout.rect(METAL3, x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
+        metal3.append((x, min(levels) - 0.145, max(levels) + 0.145, net))
         for level in levels:
             layout.square(VIA2, x, level, 0.095)
-            layout.rect(METAL3, x - 0.1, level - 0.38, x + 0.1, level + 0.38)
-            layout.square(VIA3, x, level, 0.095)
-            metal3.append((x, level - 0.38, level + 0.38, net))
 
     # capacitors and the via stacks to their plates
     drops = {}
@@ -782,6 +791,8 @@ def wire(layout):
         layout.rect(METAL5, bottom_x - 0.4, bottom_y - 0.4, bottom_x + 0.4, bottom)
 
     # metal2 tracks over the reach of their stubs and spines
+    for (row, net), xs in EXTENTS.items():
+        reach[(row, net)].extend(xs)
     for (row, net), xs in reach.items():
         level = track_y[(row, net)]
         left, right = min(xs) - 0.15, max(xs) + 0.15
