@@ -1,3 +1,4 @@
+import datetime
 import json
 import math
 import os
@@ -853,7 +854,8 @@ def main():
     wire(layout)
     dress(layout)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.library.write_gds(str(OUTPUT))
+    # a fixed date keeps the file the same from run to run
+    layout.library.write_gds(str(OUTPUT), timestamp=datetime.datetime(2026, 1, 1))
     (x0, y0), (x1, y1) = layout.top.bounding_box()
     print(f"fillin_core {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(layout.top.references)} devices")
 
