@@ -253,6 +253,7 @@ CHANNELS = {
     "res_b": [
         "m1 d1n d2n m2",
         "vss",
+        "",
     ],
     "nmux": [
         "a1.foldn intp a2.foldn",
@@ -262,6 +263,7 @@ CHANNELS = {
         "o1p d1n d2n o2p",
         "c1p c2p",
         "vss",
+        "",
         "s2",
         "s1",
     ],
@@ -274,12 +276,14 @@ CHANNELS = {
         "o1p o2p",
         "o1n o2n",
         "vss",
+        "",
     ],
     "nbias": [
         "ib1 a1.ct a2.ct ib2",
         "a1.vr a2.vr",
         "a1.pt a1.pc a1.vr1 a2.vr1 a2.pc a2.pt",
         "vss",
+        "",
     ],
     "pair1": [
         "a1p a2p",
@@ -293,7 +297,9 @@ CHANNELS = {
         "inn",
         "",
         "vdd",
+        "",
         "vss",
+        "",
         "p1s p2s",
         "p1x p2x",
     ],
@@ -309,7 +315,9 @@ CHANNELS = {
         "a2.tail",
         "a1.tail",
         "vdd",
+        "",
         "vss",
+        "",
         "p1sb p2sb",
         "p1xb p2xb",
     ],
@@ -321,6 +329,7 @@ CHANNELS = {
         "a1.topn a1.topp a2.topp a2.topn",
         "o1n o2n",
         "vdd",
+        "",
     ],
     "pbias": [
         "a1.pt a2.pt",
@@ -330,9 +339,11 @@ CHANNELS = {
         "a1.pc a2.pc",
         "a1.cm a2.cm",
         "vdd",
+        "",
     ],
     "drv_n": [
         "vss",
+        "",
         "d1.lt d1.fba p1xb s2 ds.nb s1 p2xb d2.fba d2.lt",
         "d1.lb d1.fbb sel ds.na s1b d2.fbb d2.lb",
         "d1.inb d1.na p1x ds.lb ds.fbb p2x d2.na d2.inb",
@@ -342,13 +353,16 @@ CHANNELS = {
     ],
     "drv_nd": [
         "vss",
+        "",
         "p1s d1.fba d1.fbb ds.da1 ds.fba ds.fbb d2.fbb d2.fba p2s",
         "d1.da1 p1x d1.db1 s2 s1 d2.db1 p2x d2.da1",
         "ds.db1",
     ],
     "drv_p": [
         "vdd",
+        "",
         "vlogic",
+        "",
         "d1.lt d1.fba p1xb s2 ds.nb1 s1 p2xb d2.fba d2.lt",
         "d1.lb d1.fbb ds.lt ds.inb d2.fbb d2.lb",
         "d1.inb ds.lb ds.fbb d2.inb",
@@ -361,6 +375,7 @@ CHANNELS = {
     ],
     "drv_pd": [
         "vdd",
+        "",
         "p1s p1x s2 ds.da1 s1 p2x p2s",
         "d1.da1 d1.fba d1.fbb ds.fba d2.fbb d2.fba d2.da1",
         "d1.db1 ds.db1 d2.db1",
@@ -801,7 +816,9 @@ def wire(layout):
         left, right = min(xs) - 0.15, max(xs) + 0.15
         if right - left < 1.0:
             left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
-        layout.rect(METAL2, left, level - TRACK_WIDTH / 2, right, level + TRACK_WIDTH / 2)
+        # a supply takes the blank track above it too
+        upper = level + TRACK_PITCH + TRACK_WIDTH / 2 if net in SUPPLIES else level + TRACK_WIDTH / 2
+        layout.rect(METAL2, left, level - TRACK_WIDTH / 2, right, upper)
         reach[(row, net)] = (left, right)
 
     for port, row in LABELS.items():
