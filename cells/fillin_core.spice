@@ -19,15 +19,4 @@ xco2 o2p o2n c2p c2n p2xb p2sb vss chopper
 * the dummy nodes are nets of this level, so that a bench can probe them in the extraction
 xmux c1p c1n c2p c2n intp intn d1p d1n d2p d2n s1 s2 vss fillin_mux
 
-* estimated wire loads
-xw1 a1p vss cparasitic c=5f
-xw2 a1n vss cparasitic c=5f
-xw3 a2p vss cparasitic c=5f
-xw4 a2n vss cparasitic c=5f
-xw5 c1p vss cparasitic c=10f
-xw6 c1n vss cparasitic c=10f
-xw7 c2p vss cparasitic c=10f
-xw8 c2n vss cparasitic c=10f
-xw9 intp vss cparasitic c=20f
-xw10 intn vss cparasitic c=20f
 .ends
