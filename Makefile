@@ -4,11 +4,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/senseamp.toml
 WHOLE := amp offset tone pd
 
-.PHONY: all build typ corners wake test pytest signoff seq tables clean
+.PHONY: all build typ corners wake core test pytest signoff seq tables clean
 
 all: build
 
-build: build/python.stamp seq tables
+build: build/python.stamp seq tables gds
 
 # the python packages that the measurement code and its tests import
 build/python.stamp:
@@ -18,6 +18,7 @@ build/python.stamp:
 
 include rtl/rtl.mk
 include sizing/sizing.mk
+include layout/layout.mk
 
 # the whole circuit at the typical corner
 typ: build/python.stamp seq
@@ -26,6 +27,11 @@ typ: build/python.stamp seq
 # every bench at every corner, with the mismatch set
 corners: build
 	$(SIGNOFF) run $(CONFIG)
+
+# the drawn core: its layout, its own sign-off, and the core bench of the whole configuration
+core: build/python.stamp seq gds
+	$(SIGNOFF) run signoff/fillin_core.toml
+	for corner in typ slow fast; do $(SIGNOFF) sim $(CONFIG) core --corner $$corner || exit 1; done
 
 wake: build/python.stamp seq
 	for corner in typ slow fast; do $(SIGNOFF) sim $(CONFIG) amp --corner $$corner || exit 1; done
