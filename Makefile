@@ -21,7 +21,7 @@ include sizing/sizing.mk
 include layout/layout.mk
 
 # the whole circuit at the typical corner
-typ: build/python.stamp seq
+typ: build/python.stamp seq gds
 	for bench in $(WHOLE); do $(SIGNOFF) sim $(CONFIG) $$bench --corner typ || exit 1; done
 
 # every bench at every corner, with the mismatch set
@@ -33,7 +33,7 @@ core: build/python.stamp seq gds
 	$(SIGNOFF) run signoff/fillin_core.toml
 	for corner in typ slow fast; do $(SIGNOFF) sim $(CONFIG) core --corner $$corner || exit 1; done
 
-wake: build/python.stamp seq
+wake: build/python.stamp seq gds
 	for corner in typ slow fast; do $(SIGNOFF) sim $(CONFIG) amp --corner $$corner || exit 1; done
 
 pytest: build/python.stamp
