@@ -5,11 +5,11 @@
 vsense sense cm sin(0 20m 199k)
 rin sense inp 1k
 
-* window_start 0.25m
+* window_start 0.5m
 * nodes float in power-down, so they get a path for the operating point
 .options method=gear reltol=1e-3 rshunt=1e12
 .save v(out) v(ref)
-.tran 10n 1.25m 0 10n
+.tran 10n 1.5m 0 10n
 
 .control
 run

@@ -12,6 +12,6 @@ def test_simulator_floor_below_100_dbc(ngspice, tmp_path):
     output = data["out"] - data["ref"]
 
     # 20 mV through a gain of 10 with a pole at 1.6 MHz
-    carrier = tone_level(data["time"], output, 199e3, 0.25e-3, 1.25e-3, PRESENT)
+    carrier = tone_level(data["time"], output, 199e3, 0.5e-3, 1.5e-3, PRESENT)
     assert carrier == pytest.approx(0.2, rel=0.02)
-    assert tone_dbc(data["time"], output, 1e3, 199e3, 0.25e-3, 1.25e-3, PRESENT) < -100
+    assert tone_dbc(data["time"], output, 1e3, 199e3, 0.5e-3, 1.5e-3, PRESENT) < -100

@@ -20,7 +20,7 @@ rload out ref 100k
 cload out ref 20p
 
 * same transient settings as the tone bench
-.tran 10n 1.25m 0 10n
+.tran 10n 1.5m 0 10n
 
 .control
 set num_threads=1
