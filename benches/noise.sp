@@ -35,7 +35,7 @@ xint intp intn ip in ip in ip in rh ib_int vdd 0 integrator
 rdcp ip intn 1g noisy=0
 rdcn in intp 1g noisy=0
 
-* correction outputs held near the main amplifier's folding nodes
+* correction outputs held at the main amplifier's folding level, 0.24 to 0.37 v over the corners
 xcor in ip cb ca ib_cor vdd 0 cor_ota
 vca ca 0 0.3
 vcb cb 0 0.3

@@ -30,7 +30,7 @@ xsense vdd 0 vlogic en ch1 ch2 sel rst inp ref out senseamp
 cload out 0 20p
 
 .control
-save i(vsup)
+save i(vsup) v(out) v(ref)
 tran 20n 1m 0 500n
 
 * running current, to show that the bias started before power-down
@@ -52,10 +52,22 @@ if idd eq 0
   echo "error: the supply current measure did not run"
   quit 1
 end
+
+* output against the reference once powered down, held at ref by the gain network alone
+let dout = v(out) - v(ref)
+let offset = 0
+meas tran offset avg dout from=900u to=1m
+if offset eq 0
+  echo "error: the output measure did not run"
+  quit 1
+end
+
 let idd_run_ua = -irun * 1e6
 let idd_na = -idd * 1e9
+let pd_out_mv = offset * 1e3
 echo "idd_run_ua = $&idd_run_ua"
 echo "idd_na = $&idd_na"
+echo "pd_out_mv = $&pd_out_mv"
 .endc
 
 .end

@@ -7,7 +7,7 @@ xmpt pt pt vdd vdd sg13_hv_pmos w=2u l=4u ; gm/id 5.0 at 0.51 ua/um, l=4u, pmos 
 xmbp pc ib vss vss sg13_hv_nmos w=0.5u l=4u ; half of xmb, 0.55 ua into xmpc
 xmpc pc pc vdd vdd sg13_hv_pmos w=0.5u l=8u ; l=8u diode, vsg 1.42 v biases the pmos cascodes
 xmbn nc pt vdd vdd sg13_hv_pmos w=1u l=4u ; half of xmpt, 0.54 ua into xmnc
-xmnc nc nc vss vss sg13_hv_nmos w=0.5u l=8u ; l=8u diode, vgs 1.04 v biases the nmos cascodes
+xmnc nc nc vss vss sg13_hv_nmos w=0.5u l=11u ; l=11u diode lifts the cascode gates, so xm9 and xm10 keep 0.15 v over vdsat at slow
 xmbr vr pt vdd vdd sg13_hv_pmos w=1u l=4u ; half of xmpt, 0.54 ua into xmr1 and xmr2
 xmr1 vr vr vr1 vss sg13_hv_nmos w=4u l=1u ; gm/id 21.3 at 0.13 ua/um, l=1u, nmos table
 xmr2 vr1 vr1 vss vss sg13_hv_nmos w=4u l=1u ; as xmr1, the stack sets vr to 1.39 v
