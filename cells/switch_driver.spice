@@ -32,12 +32,12 @@ xib2p pb pbb vdd vdd sg13_hv_pmos w=4u l=0.45u ; as xia2p
 xib2n pb pbb vss vss sg13_hv_nmos w=2u l=0.45u ; as xia2n
 
 * non-overlap delay lines, long channels set the gap
-xda1p da1 pa vdd vdd sg13_hv_pmos w=0.5u l=5u ; slow rise of da1, part of the 12 to 13 ns gap
-xda1n da1 pa vss vss sg13_hv_nmos w=0.5u l=10u ; as xda2n
-xda2p fba da1 vdd vdd sg13_hv_pmos w=0.5u l=5u ; as xda1p
-xda2n fba da1 vss vss sg13_hv_nmos w=0.5u l=10u ; slow fall of fba, part of the gap
-xdb1p db1 pb vdd vdd sg13_hv_pmos w=0.5u l=5u ; as xda1p, for db1
-xdb1n db1 pb vss vss sg13_hv_nmos w=0.5u l=10u ; as xda1n
-xdb2p fbb db1 vdd vdd sg13_hv_pmos w=0.5u l=5u ; as xda2p
-xdb2n fbb db1 vss vss sg13_hv_nmos w=0.5u l=10u ; as xda2n, for fbb
+xda1p da1 pa vdd vdd sg13_hv_pmos w=1u l=5u ; slow rise of da1 sets most of the gap, wide against the wiring on da1
+xda1n da1 pa vss vss sg13_hv_nmos w=0.5u l=10u ; resets da1, off the gap's path
+xda2p fba da1 vdd vdd sg13_hv_pmos w=0.5u l=5u ; resets fba, off the gap's path
+xda2n fba da1 vss vss sg13_hv_nmos w=1u l=10u ; slow fall of fba, wide because the wiring on fba outweighs the nor gates
+xdb1p db1 pb vdd vdd sg13_hv_pmos w=1u l=5u ; as xda1p, for db1
+xdb1n db1 pb vss vss sg13_hv_nmos w=0.5u l=10u ; as xda1n, for db1
+xdb2p fbb db1 vdd vdd sg13_hv_pmos w=0.5u l=5u ; as xda2p, for fbb
+xdb2n fbb db1 vss vss sg13_hv_nmos w=1u l=10u ; as xda2n, for fbb
 .ends

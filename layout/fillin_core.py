@@ -103,14 +103,14 @@ DRIVER = {
     "ib1n": ("n", 1, 0.45, 1, "pbb nb vss"),
     "ib2p": ("p", 4, 0.45, 2, "pb pbb vdd"),
     "ib2n": ("n", 2, 0.45, 1, "pb pbb vss"),
-    "da1p": ("p", 0.5, 5, 1, "da1 pa vdd"),
+    "da1p": ("p", 1, 5, 1, "da1 pa vdd"),
     "da1n": ("n", 0.5, 10, 1, "da1 pa vss"),
     "da2p": ("p", 0.5, 5, 1, "fba da1 vdd"),
-    "da2n": ("n", 0.5, 10, 1, "fba da1 vss"),
-    "db1p": ("p", 0.5, 5, 1, "db1 pb vdd"),
+    "da2n": ("n", 1, 10, 1, "fba da1 vss"),
+    "db1p": ("p", 1, 5, 1, "db1 pb vdd"),
     "db1n": ("n", 0.5, 10, 1, "db1 pb vss"),
     "db2p": ("p", 0.5, 5, 1, "fbb db1 vdd"),
-    "db2n": ("n", 0.5, 10, 1, "fbb db1 vss"),
+    "db2n": ("n", 1, 10, 1, "fbb db1 vss"),
 }
 
 MUX = {
