@@ -77,3 +77,20 @@ These were found on the way and are not limits of the specification yet. They st
 ## Wake-up read too early
 
 A shorter amp run, with the sense step at 600 us instead of 700 us, read the slow corner's wake-up as 414 us instead of 434 us. The final value is the mean of the five periods before the step, and at the slow corner the output is still moving by a few tens of microvolts at 600 us, so the shorter run judged against a value that was not yet final. The step stays at 700 us.
+
+## Tone window opened on a settling tail
+
+At the slow corner the fill-in run's output, averaged over 20 whole carrier periods, still read -87 uV at 0.25 ms and -13 uV at 0.35 ms, against a fill-in tone of about 23 uV amplitude, so the 1 ms window from 0.25 ms read part of the offset loop's settling tail as tone. One run of the tone bench to 2.0 ms at slow (`signoff sim` of the tone bench with the run lengthened, on the schematic core of commit 0d05dc8) read the same 1 ms window from four starts:
+
+| Window start | Held | Fill-in | Fill-in gain |
+|---|---|---|---|
+| 0.25 ms | -45.12 dBc | -70.56 dBc | 25.44 dB |
+| 0.50 ms | -45.24 dBc | -73.67 dBc | 28.43 dB |
+| 0.75 ms | -45.24 dBc | -73.53 dBc | 28.29 dB |
+| 1.00 ms | -45.24 dBc | -73.53 dBc | 28.29 dB |
+
+The window now opens at 0.5 ms and the run ends at 1.5 ms. The window 0.5 ms later reads the fill-in gain 0.14 dB lower, against a tenth of the margin of 0.84 dB. That run took 1109 s of CPU held and 1568 s in fill-in for 2 ms, on a machine shared with seven other runs.
+
+## Selector gap stretched by the layout
+
+The core bench on the extracted core at typ (`signoff sim signoff/senseamp.toml core --corner typ`, commit 6d699b0) read the selector's break-before-make gap as 19.0 to 21.9 ns, against 12.2 to 13.0 ns on the schematic, so the row selector_gap_max (at most 20 ns) missed. The extraction puts 10 to 23 fF of wiring on the driver's delay-line nets (da1 and db1 about 10 fF, fba and fbb 16 to 23 fF), which outweighs the gates of the 0.5 um wide long-channel devices that drive them. The two devices on the gap's path in each delay line (the PMOS that raises da1 or db1, and the NMOS that lowers fba or fbb) are now 1 um wide at the same length, so their pins keep their places in the layout. A short deck of one extracted core with bench clocks read the gap as 13.1 to 14.8 ns at typ, 13.0 to 14.8 ns at slow and 14.2 to 15.7 ns at fast, with the handover under 0.001 ns, in a scratch work tree of commit 6d699b0 with the new sizes. The first such deck started from a plain operating point, which the new sizes broke (gmin and source stepping failed), so the deck ramps its supplies from zero as the whole-circuit benches do.
