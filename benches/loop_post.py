@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import loop_margin, read_columns, worst_margin
 from measure.script import Parser, report, run
 
+FREQUENCY_UNITS = {"_khz": 1e3, "_hz": 1.0}
 GRAMMAR = re.compile(r"([^:+]+(?:\+[^:+]+)*):([A-Za-z_]\w*)(?::([A-Za-z_]\w*))?")
 
 EPILOG = """\
@@ -17,11 +18,13 @@ Every FILE is an AC wrdata file with the columns frequency, tv and ti, where
 tv and ti are complex (wr_singlescale and wr_vecnames set). A relative FILE is
 read from $SIGNOFF_DIR, or from the working folder when it is not set.
 PM_NAME is printed with the phase margin in degrees and GBW_NAME with the
-unity-gain frequency in MHz. With several files joined by +, each figure is
-the worst of them: the lowest phase margin and the lowest unity-gain frequency.
+unity-gain frequency in the unit that ends its name (_hz, _khz, or else MHz). With
+several files joined by +, each figure is the worst of them: the lowest phase
+margin and the lowest unity-gain frequency.
 
   buffer.txt:pm_deg:gbw_mhz
   aux_sel.txt+aux_desel.txt:aux_cmfb_pm_deg
+  aux_loop.txt:aux_loop_pm_deg:f_x_khz
 
 Sign convention. The loop is broken by a voltage source vinj whose positive
 node x is the side that loads the break point and whose negative node y is
@@ -72,7 +75,8 @@ def main():
             frequency, margin = loop_margin(data["frequency"], data["tv"], data["ti"])
             unity.append(frequency)
             margins.append(margin)
-        for name, value in ((match[2], worst_margin(margins)), (match[3], min(unity) / 1e6)):
+        scale = next((FREQUENCY_UNITS[suffix] for suffix in FREQUENCY_UNITS if (match[3] or "").endswith(suffix)), 1e6)
+        for name, value in ((match[2], worst_margin(margins)), (match[3], min(unity) / scale)):
             if name in figures:
                 raise ValueError(f"figure {name} is named twice")
             if name:

@@ -69,3 +69,30 @@ def _integral(time, signal, points):
     offset = points - time[index]
     slope = (signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
     return cumulative[index] + signal[index] * offset + slope * offset ** 2 / 2
+
+
+def period_slopes(time, signal, ch1, start, stop):
+    """Start times and mean slopes of a signal over each whole ch1 period between start and stop."""
+    time, signal = _trace(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start * 1e6:.6g} to {stop * 1e6:.6g} us lies outside the data")
+    edges = rising_edges(time, ch1, start)
+    edges = edges[edges <= stop]
+    if edges.size < 2:
+        raise ValueError(f"no whole ch1 period from {start * 1e6:.6g} to {stop * 1e6:.6g} us")
+    levels = np.interp(edges, time, signal)
+    return edges[:-1], np.diff(levels) / np.diff(edges)
+
+
+def offset_from_slopes(zero, stepped, step):
+    """Input-referred offset and the spread of its period values, from an integrator's slopes at zero input and at an input step."""
+    zero = np.asarray(zero, dtype=float)
+    stepped = np.asarray(stepped, dtype=float)
+    if zero.ndim != 1 or stepped.ndim != 1 or zero.size < 2 or stepped.size < 1:
+        raise ValueError("the zero-input phase needs at least 2 period slopes and the stepped phase 1")
+    if not (np.all(np.isfinite(zero)) and np.all(np.isfinite(stepped)) and np.isfinite(step)) or step == 0:
+        raise ValueError("slopes must be finite and the step nonzero")
+    gain = (np.mean(stepped) - np.mean(zero)) / step
+    if abs(gain) * abs(step) <= 10 * max(np.ptp(zero), np.ptp(stepped)):
+        raise ValueError("the step moves the slope by less than ten times its spread between periods")
+    return float(np.mean(zero) / gain), float(np.ptp(zero) / abs(gain))
