@@ -6,6 +6,18 @@
 * the enable level shifter is bistable in the operating point, so it is pointed at its enabled state
 .nodeset v(xbias.enh)={vdd} v(xbias.enhb)=0
 
+* the reset driver's level shifter and cross-coupled gates, pointed at their state with rst high
+.nodeset v(xamp.xdr.lt)={vdd} v(xamp.xdr.lb)=0 v(xamp.xdr.na)={vdd} v(xamp.xdr.nb)=0
+.nodeset v(xamp.xdr.fba)={vdd} v(xamp.xdr.fbb)=0 v(xamp.xdr.da1)=0 v(xamp.xdr.db1)={vdd}
+
+* the core's drivers likewise, with their inputs low
+.nodeset v(xfill.xd1.lt)=0 v(xfill.xd1.lb)={vdd} v(xfill.xd1.na)=0 v(xfill.xd1.nb)={vdd}
+.nodeset v(xfill.xd1.fba)=0 v(xfill.xd1.fbb)={vdd} v(xfill.xd1.da1)={vdd} v(xfill.xd1.db1)=0
+.nodeset v(xfill.xd2.lt)=0 v(xfill.xd2.lb)={vdd} v(xfill.xd2.na)=0 v(xfill.xd2.nb)={vdd}
+.nodeset v(xfill.xd2.fba)=0 v(xfill.xd2.fbb)={vdd} v(xfill.xd2.da1)={vdd} v(xfill.xd2.db1)=0
+.nodeset v(xfill.xds.lt)=0 v(xfill.xds.lb)={vdd} v(xfill.xds.na)=0 v(xfill.xds.nb)={vdd}
+.nodeset v(xfill.xds.fba)=0 v(xfill.xds.fbb)={vdd} v(xfill.xds.da1)={vdd} v(xfill.xds.db1)=0
+
 vsup vdd 0 {vdd}
 vlog vlogic 0 {vlogic}
 vcm cm 0 {vcm}

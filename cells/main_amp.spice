@@ -33,11 +33,10 @@ xm12 out pt vdd vdd sg13_hv_pmos w=50u l=4u ; 25x xmpt, 25 ua
 xcc o1 nz cap_cmim w=66u l=66u ; 6.54 pf
 xrz nz out vss rppd w=1u l=20u b=0 ; 5.3 kohm, above 1/gm of xm11 (2.8 kohm) so the zero is in the left half-plane
 
-* power-down hold, sensed from the reference current because the cell has no enable
+* power-down hold, sensed from the reference current because the cell has no enable.
+* xm12 is off without a pull of its own, since xmpt then carries no current. a pull on pt
+* beside the one on o1 left the operating point unsolved at some corners.
 xpdn hold ib vss vss sg13_hv_nmos w=4.5u l=2u ; copy of xmb, 1 ua pulls hold low while the bias runs
 xpdu hold vss vdd vdd sg13_hv_pmos w=0.3u l=100u ; always on, 0.3 ua, lifts hold to vdd once ib has gone
-xpdip holdb hold vdd vdd sg13_hv_pmos w=0.5u l=0.4u ; minimum length, inverter
-xpdin holdb hold vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum length, inverter
-xpdo o1 hold vss vss sg13_hv_nmos w=0.5u l=0.45u ; holds the output device's gate at vss
-xpdt pt holdb vdd vdd sg13_hv_pmos w=0.5u l=4u ; holds pt at vdd, so xm12, the tail and xmbn are off; l=4u because a minimum-length pull stopped the operating point at the fast corner
+xpdo o1 hold vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum length, holds xm11's gate at vss
 .ends
