@@ -12,8 +12,8 @@ from measure.script import Parser, report, run, run_folder
 def main():
     parser = Parser(description="Input-referred offset of the fill-in core from the integrator's slope in core_offset.txt in $SIGNOFF_DIR, "
                                 "at zero input and after the input step, over whole chopping periods.")
-    parser.add_argument("--from-us", type=float, default=25.0, help="start of the zero-input window (default 25 us)")
-    parser.add_argument("--step-us", type=float, default=66.25, help="time of the input step (default 66.25 us)")
+    parser.add_argument("--from-us", type=float, default=30.0, help="start of the zero-input window (default 30 us)")
+    parser.add_argument("--step-us", type=float, default=71.25, help="time of the input step (default 71.25 us)")
     parser.add_argument("--file", default="core_offset.txt", help="data file in $SIGNOFF_DIR (default core_offset.txt)")
     options = parser.parse_args()
 

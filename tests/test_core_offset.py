@@ -11,14 +11,14 @@ from measure import offset_from_slopes, period_slopes
 
 STEP = 20e-9
 PERIOD = 20e-6
-FIRST_RISE = 5e-6
+FIRST_RISE = 10e-6
 HIGH = 1.2
-STOP = 105.1e-6
-INPUT_STEP = 66.25e-6
+STOP = 111e-6
+INPUT_STEP = 71.25e-6
 
 
 def clock(stop=STOP):
-    """Time grid and ch1 at 50 kHz with 20 ns edges, first rising at 5 us."""
+    """Time grid and ch1 at 50 kHz with 20 ns edges, first rising at 10 us."""
     time = STEP * np.arange(round(stop / STEP) + 1)
     corners, levels = [0.0, FIRST_RISE], [0.0, 0.0]
     for rise in np.arange(FIRST_RISE, stop, PERIOD):
@@ -54,7 +54,7 @@ def test_offset_known_answer(tmp_path, offset):
     assert status == 0, stderr
     assert figures["vos_uv"] == pytest.approx(offset * 1e6, abs=0.02)
     assert figures["vos_spread_uv"] == pytest.approx(0.0, abs=0.01)
-    assert figures["int_out_mv"] == pytest.approx(40 + 1.8e6 * offset * 45.01e-6 * 1e3, abs=0.01)
+    assert figures["int_out_mv"] == pytest.approx(40 + 1.8e6 * offset * 50.01e-6 * 1e3, abs=0.01)
 
 
 def test_offset_with_inverting_gain(tmp_path):
@@ -85,7 +85,7 @@ def test_bad_records_fail(tmp_path):
     assert status != 0 and "no whole ch1 period" in stderr
 
     core_record(tmp_path / "core_offset.txt")
-    status, figures, stderr = post(tmp_path, "--from-us", 45)
+    status, figures, stderr = post(tmp_path, "--from-us", 50)
     assert status != 0 and "at least 2 period slopes" in stderr
 
     (tmp_path / "core_offset.txt").write_text("time ip in ch1 inp\n0 1 1 0 1\n1e-9 1 1 0 1\n")
@@ -97,7 +97,7 @@ def test_slopes_at_ch1_edges():
     time, ch1 = clock()
     signal = 3.0 * time + 1e-3 * np.sin(2 * np.pi * time / PERIOD)
     starts, slopes = period_slopes(time, signal, ch1, 20e-6, 100e-6)
-    assert starts == pytest.approx([25.01e-6, 45.01e-6, 65.01e-6], abs=1e-12)
+    assert starts == pytest.approx([30.01e-6, 50.01e-6, 70.01e-6], abs=1e-12)
     assert slopes == pytest.approx(3.0, abs=1e-6)
 
 
