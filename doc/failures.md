@@ -94,3 +94,31 @@ The window now opens at 0.5 ms and the run ends at 1.5 ms. The window 0.5 ms lat
 ## Selector gap stretched by the layout
 
 The core bench on the extracted core at typ (`signoff sim signoff/senseamp.toml core --corner typ`, commit 6d699b0) read the selector's break-before-make gap as 19.0 to 21.9 ns, against 12.2 to 13.0 ns on the schematic, so the row selector_gap_max (at most 20 ns) missed. The extraction puts 10 to 23 fF of wiring on the driver's delay-line nets (da1 and db1 about 10 fF, fba and fbb 16 to 23 fF), which outweighs the gates of the 0.5 um wide long-channel devices that drive them. The two devices on the gap's path in each delay line (the PMOS that raises da1 or db1, and the NMOS that lowers fba or fbb) are now 1 um wide at the same length, so their pins keep their places in the layout. A short deck of one extracted core with bench clocks read the gap as 13.1 to 14.8 ns at typ, 13.0 to 14.8 ns at slow and 14.2 to 15.7 ns at fast, with the handover under 0.001 ns, in a scratch work tree of commit 6d699b0 with the new sizes. The first such deck started from a plain operating point, which the new sizes broke (gmin and source stepping failed), so the deck ramps its supplies from zero as the whole-circuit benches do.
+
+## What makes up the fill-in residual
+
+The fill-in residual at typ was taken as about 1.4 ns (tau_held of 35.1 ns over the 27.8 dB fill-in gain) against listed widths that add to about 0.7 ns. The gap is in the accounting. The core bench's tau_held is the area of signal lost at each of the held channel's chopping edges, which is twice the delay because the output swings to the opposite sign for the length of the delay, and those edges recur at 2 F_CH. The residual widths recur at 4 F_CH, at every selector edge or chopping edge. The held tone is therefore 2 F_CH tau_held against the error, and the residual is tau_held / (2 x 10^(gain/20)), 0.72 ns for the figures above. The same holds for the plan's rule of tau_held / 10 for 20 dB, which with tau_held as the core bench measures it reads tau_held / 20. Widths at selector edges also count against widths at chopping edges, because the two sets of edges are half a 200 kHz period apart.
+
+Whole-circuit tone runs at typ on the extracted core of commit 7f950ec, with the cells of commit b587c89, each switching one mechanism off, gave the parts below (widths at 4 F_CH, positive in step with the held tone). The plain run read -77.63 dBc with fill-in and 33.15 dB of fill-in gain, so the residual was 0.50 ns.
+
+| Part | Width | Run |
+|---|---|---|
+| outside the integrator | +0.65 ns | integrator held in reset, so no auxiliary current reaches it (-75.32 dBc) |
+| input kickback, within the above | +0.41 to +0.58 ns | source of 10 kOhm instead of 1 kOhm (-72.84 dBc); core bench |
+| selector-edge step | -0.32 ns | choppers held still with the selector running (-81.46 dBc) |
+| selected channel disturbed at the other channel's chopping edges | +0.17 ns | the fill-in run less the two above |
+| unexplained, outside the integrator | +0.09 to +0.25 ns | |
+
+The change made by the 10 kOhm source sits 14.0 deg ahead of the held tone, as a disturbance at the pins should with f_x at 4.0 kHz. Each of these runs took 21 to 29 minutes on a loaded machine. The main path's own product, clock coupling and the multiplexer's signal-dependent charge were not run on their own.
+
+The kickback misses its 0.15 ns share. The input pair is now 40u/0.5u a side (shorter and wider than the first cut's 20u/1u, for lower noise), with a kickback of 0.53 ns for one channel on the schematic and 0.56 ns on the extraction. Sizing runs of one channel (kickback from a transient, noise from .noise at 50 kHz with the choppers static, both on the schematic at typ) gave:
+
+| Pair | Chopper switch | Kickback | Channel noise, typ | Channel noise, slow at 105 C |
+|---|---|---|---|---|
+| 40u/0.5u (drawn) | 1u | 0.525 ns | 41.9 nV/rtHz | 50.3 nV/rtHz |
+| 20u/0.5u | 1u | not run | 49.6 | 58.9 |
+| 10u/0.5u | 1u | 0.107 ns | 62.4 | 73.3 |
+| 10u/0.5u | 0.5u | 0.112 ns | 62.8 | 74.3 |
+| 10u/0.5u, twice the pair current | 1u | not run | 53.0 | 62.8 |
+
+A 10u/0.5u pair would meet the kickback share with the wiring's 0.03 ns, but the channel alone would then exceed the 60 nV/rtHz noise row at slow and 105 C, and its Gm would fall by 29%, which lowers f_x and lengthens the wake-up at the slow corner. The input pair therefore stays at 40u/0.5u, and the kickback stays above its share. The stretch row tone_dbc waits for the model.
