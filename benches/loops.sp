@@ -1,4 +1,5 @@
 * common-mode loops of the auxiliary channels and the integrator, and the integrator's own loop
+.include $ROOT/cells/fillin_core.spice
 
 vsup vdd 0 {vdd}
 vlog vlogic 0 {vlogic}
@@ -96,11 +97,72 @@ xw12 cb 0 cparasitic c=10f
 xw13 out 0 cparasitic c=50f
 xw14 mn 0 cparasitic c=20f
 
+* offset-correction loop, a second copy with the loop closed through the main amplifier
+* and the gain network into the core's inputs, broken at cor_ota's inputs. the core
+* takes the same static clocks, so channel 1 drives the integrator.
+xbl vdd 0 vlogic en lib_main lib_aux1 lib_aux2 lib_int lib_cor bias
+.nodeset v(xbl.enh)={vdd} v(xbl.enhb)=0
+xfl lp ln ch1 ch2 sel lintp lintn lib_aux1 lib_aux2 vdd vlogic 0 fillin_core
+xdrl rstl lrh lrhb lrl lrlb vdd vlogic 0 switch_driver
+xintl lintp lintn lip lin lip lin lip lin lrh lib_int vdd 0 integrator
+vlbp lcp lip dc 0 ac 0
+vlbn lcn lin dc 0 ac 0 180
+ilbp 0 lip dc 0 ac 0
+ilbn 0 lin dc 0 ac 0 180
+xcorl lcn lcp lcb lca lib_cor vdd 0 cor_ota
+rlp cm lp 1k
+rlref cm lref 100
+xmainl lp ln lout lca lcb lib_main vdd 0 main_amp
+xgainl lout ln lref 0 gain_network
+cloadl lout 0 20p
+xw15 lca 0 cparasitic c=10f
+xw16 lcb 0 cparasitic c=10f
+xw17 lout 0 cparasitic c=50f
+xw18 ln 0 cparasitic c=20f
+
+* the closed loop found an operating point of its own at some corners only, and slowly.
+* held=1 keeps this copy's integrator in reset while the other loops are measured.
+* presettle=1 releases it at 1 us and lets the loop settle in a transient, whose settled
+* nodes then point the operating point of its own loop-gain runs.
+.param held=1 presettle=0 ns_ip=1.4 ns_in=1.4 ns_intp=1.4 ns_intn=1.4 ns_ca=0.3 ns_cb=0.3 ns_out={vcm}
+.param ns_d1=1.4 ns_d2=1.4 ns_ld1=1.4 ns_ld2=1.4
+vrstl rstlr 0 pwl(0 {vlogic*max(held, presettle)} 1u {vlogic*max(held, presettle)} 1.002u {vlogic*held*(1-presettle)})
+rrstl rstlr rstl 1.5k
+.nodeset v(lip)={ns_ip} v(lin)={ns_in} v(lintp)={ns_intp} v(lintn)={ns_intn} v(lca)={ns_ca} v(lcb)={ns_cb} v(lout)={ns_out} v(ln)={ns_out}
+* the dummy loads of both copies float in the operating point, behind switches that are off
+.nodeset v(d1p)={ns_d1} v(d1n)={ns_d1} v(d2p)={ns_d2} v(d2n)={ns_d2}
+.nodeset v(xfl.d1p)={ns_ld1} v(xfl.d1n)={ns_ld1} v(xfl.d2p)={ns_ld2} v(xfl.d2n)={ns_ld2}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+
+* offset-correction loop settles from its integrator's reset
+alterparam held=0
+alterparam presettle=1
+reset
+tran 1u 400u 0 2u
+let last = length(time) - 1
+let s_ip = v(lip)[last]
+let s_in = v(lin)[last]
+let s_intp = v(lintp)[last]
+let s_intn = v(lintn)[last]
+let s_ca = v(lca)[last]
+let s_cb = v(lcb)[last]
+let s_out = v(lout)[last]
+let s_d1 = (v(d1p)[last] + v(d1n)[last])/2
+let s_d2 = (v(d2p)[last] + v(d2n)[last])/2
+let s_ld1 = (v(xfl.d1p)[last] + v(xfl.d1n)[last])/2
+let s_ld2 = (v(xfl.d2p)[last] + v(xfl.d2n)[last])/2
+echo "offset-correction loop settled in v: ip $&s_ip in $&s_in intp $&s_intp intn $&s_intn ca $&s_ca cb $&s_cb out $&s_out, dummies $&s_d1 $&s_d2 $&s_ld1 $&s_ld2"
+set settled = ( ns_ip=$&s_ip ns_in=$&s_in ns_intp=$&s_intp ns_intn=$&s_intn ns_ca=$&s_ca ns_cb=$&s_cb ns_out=$&s_out ns_d1=$&s_d1 ns_d2=$&s_d2 ns_ld1=$&s_ld1 ns_ld2=$&s_ld2 )
+
+* the other loops, with this copy held in reset
+alterparam held=1
+alterparam presettle=0
+reset
 
 * the bias must run and the integrator must sit off its rails
 op
@@ -198,6 +260,41 @@ let idiff = (i(vcapp) - i(vcapn))/2
 let ti = -(1 + idiff)/idiff
 let tv = {$tvplot}.tv
 wrdata int_pm.txt tv ti
+alter icapp acmag=0
+alter icapn acmag=0
+
+* offset-correction loop, released, from its settled nodes
+foreach setting $settled
+  alterparam $setting
+end
+alterparam held=0
+reset
+op
+let vl = vector(3)
+let vl[0] = v(lip)
+let vl[1] = v(lin)
+let vl[2] = v(lout) - v(lref)
+echo "offset-correction loop, integrator outputs and out - ref in v: $&vl"
+if v(lip) lt 0.4 or v(lin) lt 0.4 or v(lip) gt v(vdd) - 0.4 or v(lin) gt v(vdd) - 0.4 or abs(v(lout) - v(lref)) gt 0.2
+  echo "error: the offset-correction loop has not settled in the operating point"
+  quit 1
+end
+
+* opposite injections at cor_ota's inputs
+alter vlbp acmag=1
+alter vlbn acmag=1
+ac dec 25 1 100meg
+let tv = -(v(lip) - v(lin))/(v(lcp) - v(lcn))
+set tvplot = $curplot
+alter vlbp acmag=0
+alter vlbn acmag=0
+alter ilbp acmag=1
+alter ilbn acmag=1
+ac dec 25 1 100meg
+let idiff = (i(vlbp) - i(vlbn))/2
+let ti = -(1 + idiff)/idiff
+let tv = {$tvplot}.tv
+wrdata aux_loop.txt tv ti
 .endc
 
 .end
