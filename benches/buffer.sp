@@ -50,6 +50,9 @@ vinj inn out dc 0 ac 0
 iinj 0 out dc 0 ac 0
 
 .control
+* when plain iteration, gmin and source stepping all fail (the slow corner with the drawn core), the
+* operating point is found by a 300 us transient with the supplies ramped from zero over 20 us
+optran 1 1 1 10n 300u 20u
 set num_threads=1
 
 * the bias must run in the operating point
