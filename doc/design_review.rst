@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and again by a second reading of the plan and the specification. Each finding below was worked as a failing case. The table gives its severity, the fix taken, and the test or run that covers it now. A cover that is still missing is a row of ``signoff/pending``.
+The plan was reviewed before any circuit was designed, again by a second reading of the plan and the specification, and a third time after the first landing, against its results and the changed plan. Each finding below was worked as a failing case. The table gives its severity, the fix taken, and the test or run that covers it now. A cover that is still missing is a row of ``signoff/pending``.
 
 First review
 ------------
@@ -78,3 +78,65 @@ Second review
      - moderate
      - vn_nv is the root-sum-square of one auxiliary channel's noise at F_CH referred to its input, the gain network's and the integrator's, at every corner.
      - Row noise.
+
+Third review
+------------
+
+The first landing was reviewed against its own results, and the plan's layout, model and budget parts were changed and reviewed once more. Each case below was worked through the design as it then stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The NMOS folding sinks of main_amp and aux_ota run 10 to 40 mV above vdsat, which leaves no room for mismatch, the extraction or the crossings.
+     - serious
+     - The cascode gate levels were raised and the sinks re-sized, so every saturated device of main_amp, aux_ota, the integrator and cor_ota keeps vds at least 100 mV above vdsat.
+     - The headroom bench prints the least margin and names its device (row sat_margin, at least 100 mV, every corner).
+   * - The offset-correction loop (auxiliary channel, integrator, cor_ota, main amplifier, gain network) has no stability figure.
+     - serious
+     - Its loop gain is taken with the choppers static, on a second copy of the circuit closed through the main amplifier and the gain network and broken at cor_ota's inputs by Middlebrook's double injection, so its loading is kept.
+     - The loops bench prints aux_loop_pm_deg and f_x_khz (row aux_loop_pm, at least 55 deg). On the drawn core the bench finds no operating point at typ, so the row is on the pending list.
+   * - With en low the main amplifier's first-stage output floats and out sits near 0.7 V at 105 C.
+     - moderate
+     - Both output devices are held off in power-down, so out rests at ref through the gain network.
+     - The pd bench prints pd_out_mv beside idd_na (row pd_current).
+   * - The wake-up reference is read while the output still moves at the slow corner.
+     - moderate
+     - A run with the sense step 300 us later was compared with the bench.
+     - The recorded run in the design failure notes.
+   * - The tone window opens on the offset loop's settling tail, so the slow corner's fill-in gain read 25.4 dB instead of about 28.3 dB.
+     - moderate
+     - The window opens at 0.5 ms and the run ends at 1.5 ms.
+     - A recorded run with the window 0.5 ms later moved the fill-in gain by 0.14 dB (design failure notes). Rows function_typ and function_corners.
+   * - The offset bench simulates a whole wake-up in each of its 24 runs and is the largest share of CI.
+     - moderate
+     - Not fixed. A start from the mean of the two static chopper states agreed with the bench within 0.15 uV at typ in a third of its CPU time, but was not settled at the slow corner by 300 us, so the bench still starts from enable.
+     - The attempt is recorded in the design failure notes. Rows offset and offset_stretch.
+   * - The auxiliary input pair's gate capacitance gives a kickback width of 0.54 to 0.62 ns against its 0.15 ns share, and the listed widths explain only half of the fill-in residual.
+     - minor
+     - The input pair is shorter and wider (lower gate capacitance for the same noise). The residual's make-up is recorded in the design failure notes.
+     - The core bench prints kickback_ns on the extraction. The stretch row tone_dbc waits for the model.
+   * - Probes into the extracted core find no net, because the extraction is flat and renumbered inside.
+     - serious
+     - The dummy nodes are ports of the multiplexer, so every probed net (channel outputs, dummy nodes, selector driver nodes) is a net of fillin_core's own level. The headroom bench instantiates the cells it probes as schematics.
+     - The core bench runs on the extraction at every corner.
+   * - The planned layout cannot pass LVS: cap_cmim plates on Metal5 and TopMetal1, no well or substrate taps, and vlogic wells merged with vdd wells.
+     - serious
+     - Via stacks to TopMetal1 at each capacitor, ntap1 and ptap1 contacts, and an NWell of its own on vlogic for each input inverter's PMOS.
+     - DRC and LVS in the configuration of the drawn core, and its planted layout fault (two multiplexer wires exchanged).
+   * - A command bench keeps simulating the schematic core, because its netlist holds only the cells of its own list and its deck pastes in the schematic.
+     - serious
+     - The tone bench lists fillin_core in its cells and fails unless its netlist defines fillin_core flat, with none of the project's own cells inside.
+     - The tone bench (rows function_typ and function_corners) and its tests.
+   * - One mismatch sample becomes four different cores when a bench differences copies.
+     - serious
+     - core_offset uses one copy of the core and switches its input within the run with alterparam and reset, which keep the sample.
+     - Row core_offset, 8 samples at each corner, in the configuration of the drawn core.
+   * - The CPU budget does not close once the extracted core and the remaining benches are added.
+     - serious
+     - core_offset is one short copy of the core, and the core bench runs 55 us. The offset bench still times a wake-up in each run. Each bench's time is measured and recorded, and the budget is not met.
+     - Bench times and CI's wall time in the design failure notes.

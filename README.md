@@ -74,6 +74,12 @@ The supply current at the other corners, which no row holds, is 62.4 uA at slow 
 
 Not built yet, and listed in signoff/pending: the model of the fill-in path and the rows on it (fillin_suppression, the stretch row tone_dbc, model_agreement), the sequencer's OpenROAD flow (seq_setup_slack, seq_hold_slack, seq_route), the drawn core with its configuration of kind analog, the layout and model faults, and the datasheet.
 
+## Layout
+
+fillin_core is drawn by layout/fillin_core.py, which places the kit's PCells (generated one at a time through KLayout's Python module) from a placement table and wires them from a wiring table on a fixed track grid, and writes build/gds/fillin_core.gds. The floor plan is mirrored about a vertical axis between the two channels. The input pairs sit in two interleaved rows in the middle (A1 B1 B2 A2 over A2 B2 B1 A1, with a dummy at each end), each channel's choppers beside its own pair, the multiplexer on the axis, the dummy loads and their centre capacitors below, and the three switch drivers in rows along the top, each input inverter's PMOS in an NWell of its own on vlogic. The cell is 168.4 um by 113.5 um. Every bench that holds fillin_core simulates its extraction (capacitance only), and signoff/fillin_core.toml signs off the drawn core on its own: DRC, LVS and the core's own input-referred offset over the mismatch set.
+
+![fillin_core layout](doc/fillin_core_layout.png)
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the project's machines, with ngspice 45, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which also names every part not built yet.
@@ -85,7 +91,7 @@ make typ     # the whole circuit at the typical corner
 make test    # the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`make corners` runs every bench at every corner with the mismatch set, `make wake` the wake-up bench at each corner, and `make tables` the gm/ID and switch tables of sizing/ into build/sizing/. CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
+`make corners` runs every bench at every corner with the mismatch set, `make wake` the wake-up bench at each corner, `make core` the layout of fillin_core, its own sign-off (DRC, LVS, extraction and the core offset over the mismatch set) and the core bench at each corner, and `make tables` the gm/ID and switch tables of sizing/ into build/sizing/. `make layout-png` redraws doc/fillin_core_layout.png from the layout. CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 
 ## Layout of the repository
 
@@ -95,7 +101,8 @@ make test    # the pytest tests and signoff run on every configuration in signof
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, the command benches and their scripts |
 | measure/ | the measurement code (DFT, period averages, settling, loop gain, equivalent widths) |
+| layout/ | the gdstk script that draws fillin_core from placement and wiring tables, and its picture's generator |
 | sizing/ | the gm/ID and switch table sweeps |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| signoff/ | the configurations of the whole macro and of the drawn core, the copies of the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table and the design failure notes |

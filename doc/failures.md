@@ -65,14 +65,14 @@ Every run is under the cap of 10 minutes. The architecture's CPU budget assumed 
 
 ## Open design notes
 
-These were found on the way and are not limits of the specification yet. They stay open for the polishing of the blocks.
+These were found on the way and are not limits of the specification. They stay open for the polishing of the blocks.
 
-- The NMOS folding sinks of main_amp and aux_ota sit at the edge of saturation, at a vds of 0.27 to 0.30 V against a vdsat of 0.26 V at typ (0.23 to 0.25 V against 0.21 V at slow), because the cascode bias (xmnc, 0.5u/8u) sets the folding nodes low to leave room for the output stage's gate. Their gm/gds is 19 to 30 instead of about 190, which costs first-stage gain.
-- The auxiliary input pair (20u/1u) carries 48 fF of gate capacitance a pin, against the 15 fF that the kickback share of the stretch budget allows. The core bench reads a kickback width of 0.54 to 0.62 ns against the 0.15 ns share.
-- One auxiliary channel's white noise, read at 50 kHz, is 47 nV/rtHz at typ against 32 in the noise budget. About 60% of its power is the flicker noise of the folding sinks and the input pair at 50 kHz. The noise row is met at every corner (54.3 nV/rtHz at fast).
-- With en low, main_amp's first-stage output floats near 0.45 V at 105 C, so the output device is partly on and out sits near 0.7 V. The supply current is unaffected (3.6 nA) but the output is undefined while powered down.
+- The auxiliary input pair (40u/0.5u a side) carries about 34 fF of gate capacitance a pin, against the 15 fF that the kickback share of the stretch budget allows (see the fill-in residual below).
+- One auxiliary channel's white noise at typ is about 34 nV/rtHz against 32 in the noise budget.
 - The chopper cell is four NMOS switches with no dummies, used at the inputs and at the outputs. The plan has transmission gates at the outputs and dummies on every switch. At the outputs' 1.4 V common mode the switch is 2.7 kOhm, against the channel's high output impedance.
 - cor_ota's degeneration is rhigh (969 kOhm), since rppd would need 3,700 squares. Its Gm is 1.34 uS, against about 1.1 uS in the plan.
+- The auxiliary Gm is about 55 uS against the plan's 40, so f_x is higher than planned (3.3 kHz at slow, 5.3 kHz at typ, 9.4 kHz at fast, on the schematic) and the wake-up shorter.
+- In power-down the main amplifier's output PMOS is off because its mirror carries no current, and its NMOS is pulled off by a hold that senses the reference current, since main_amp has no enable port.
 
 ## Wake-up read too early
 
@@ -122,3 +122,40 @@ The kickback misses its 0.15 ns share. The input pair is now 40u/0.5u a side (sh
 | 10u/0.5u, twice the pair current | 1u | not run | 53.0 | 62.8 |
 
 A 10u/0.5u pair would meet the kickback share with the wiring's 0.03 ns, but the channel alone would then exceed the 60 nV/rtHz noise row at slow and 105 C, and its Gm would fall by 29%, which lowers f_x and lengthens the wake-up at the slow corner. The input pair therefore stays at 40u/0.5u, and the kickback stays above its share. The stretch row tone_dbc waits for the model.
+
+## Wake-up reference
+
+The amp bench takes the final value as the mean of the five chopping periods before the sense step at 700 us. One run of the same bench with the step at 1000 us and the run to 1.4 ms, at slow on the drawn core (cells of commit 65de9a1, in a scratch work tree), read t_wake_us = 334.25, the same as the bench itself on the same tree (334.25 us). It moved by less than 0.01 us against a tenth of the margin of 16.6 us. The runs took 33.8 and 41.3 minutes.
+
+## Saturation margins of the signal path
+
+The first headroom run (the cells before the re-bias) read the least vds - vdsat of the saturated devices as 7.2 mV at typ, 13.6 mV at slow and 2.2 mV at fast, worst at the main amplifier's folding sink xm4. The auxiliary sinks sat 32 to 35 mV over vdsat, and the integrator's xm9 92 mV at slow. The cause was low cascode gate levels over strongly inverted sinks. The auxiliary cascode gate diode is longer (the folding nodes sit at 0.50 V instead of 0.29 V at typ), the main amplifier's sinks and cascodes run near weak inversion below an output gate lifted by a narrower output device, and the nulling resistor is larger to keep the phase margin. The headroom bench then read 149.1 mV at typ, 129.3 mV at slow and 135.9 mV at fast on the schematic (`signoff sim` of the headroom bench, commit 2103e97). On the way, the auxiliary CMFB tail came to 69 mV at fast after its mirror lengthened. A 0.5u/4u tail was 42% high in current at fast, and a wider CMFB pair (8u with xm12 16u, then 6u with 12u) cost aux_cmfb_pm (48.0 and 48.7 deg at fast), so the mirror family is 1.5u/8u (138 mV and 51.3 deg). A shorter auxiliary cascode bias diode (4u) dropped xm9 to -4 mV at slow, and a longer one (16u) stopped the loops bench's operating point at slow, so it is 12u. With the main amplifier's output device at 40u and the old nulling resistor the buffer's phase margin was 52.5 deg at fast, and at 100u/2u 49.8 deg; with 40u/1u and 5.3 kOhm it is 61.8 deg.
+
+## Noise at slow and 105 C
+
+The crossing of ss, 3.0 V, 105 C and wcs passives read vn_nv = 61.4 nV/rtHz against the specification's 60, of which 57.3 was the auxiliary channel. Per-device .noise put the input pair's thermal noise and the flicker noise of the folding sinks and the pair on top. The pair is now short and wide in weak inversion (40u/0.5u, the same gate area) and the sinks are twice as long (6u/8u). The same crossing then read 45.8 nV/rtHz, 41.9 of it the auxiliary channel (`signoff sim ... noise --corner slow --at temp=105`, schematic, commit 2103e97).
+
+## Output in power-down
+
+With en low the first-stage output floated near 0.45 V at 105 C and out sat 178.5 mV below ref at typ and 105 C. A hold on the output device's gate, sensing the reference current, pulls it to vss in power-down, and the pd bench reads out - ref as 0.146 mV at typ, 0.148 mV at slow and 0.222 mV at fast, all at 105 C, with idd_na of 4.65, 3.30 and 12.1 nA (schematic, commit 2103e97). A second pull on the output PMOS's gate left operating points unsolved in the headroom and buffer benches, so it was dropped.
+
+## Operating points with the choppers static
+
+The benches that hold the circuit at an operating point with the clocks static (buffer, noise, loops) lost their operating points once the core was drawn and its drivers re-sized, at some corners each: "singular matrix: check node xfill.xmux_m1", then failed gmin and source stepping. With the clocks static, the selected channel's dummy load and its centre capacitor hang on switches that are off and have no DC path, and the switch drivers are latches with more than one DC state. Nodesets on the drivers' latch nodes (by the extraction's flat names, xfill.xd1_lt, as well as the schematic's) and rshunt=1e12 let the noise bench converge at every corner (36.8, 34.4 and 39.1 nV/rtHz at typ, slow and fast on the drawn core, the noise deck of commit 717e81e). The buffer bench at slow needed more: its fallback is a transient operating point with the supplies ramped from zero over 20 us (ngspice's optran, 300 us at 10 ns steps), used only where the iterations fail, which gave 65.7 deg and 1.27 MHz, the schematic's figures. A 60 us optran left the bias unsettled (2.05 uA on the main output against 0.72) and failed the bench's bias check. The core offset bench ramps its supplies from zero instead of starting from an operating point, which failed at fast with the supplies up. The loops bench, which now also closes the offset-correction loop through a second copy of the circuit, takes 13.5 minutes at slow against 30 s before, because every operating point goes through slow gmin stepping with the second copy present.
+
+## Crossings of the specification's ranges
+
+Each block's shortest bench was to run once, outside CI, at the crossings that the ranges allow. Only the runs below were made in this round. The bias's start-up was run at the crossings in the first round and the bias has not changed since. The others stay on the pending list.
+
+| Crossing | Bench | Figure | Run |
+|---|---|---|---|
+| ss, 3.0 V, 105 C, wcs passives | noise | vn_nv 45.8 nV/rtHz (auxiliary 41.9), met | schematic, commit 2103e97 |
+| ss, 3.0 V, 105 C, wcs passives | headroom | sat_margin_mv 162.1, met | schematic, commit 4ad9c73 |
+| ff, 3.0 V, 105 C, bcs passives | headroom | sat_margin_mv 131.4, met | schematic, commit 4ad9c73 |
+| ff, 3.6 V, 105 C, bcs passives | pd | idd_na 12.1, pd_out_mv 0.222, met | schematic, commit 2103e97 |
+
+Not run in this round: buffer, loops, startup, core_offset at any crossing, and ss with bcs passives or ff with wcs passives for any bench.
+
+## Offset bench started near its settled state
+
+The offset bench simulates 600 us from enable in each of its 24 runs. One attempt replaced the sequencer by bench pulse clocks, settled the two static chopper states (ch1 and ch2 both low, both high) each in a 400 us transient from the integrator's reset, and started a 301.5 us chopped run from the mean of the two (`.ic` on the integrator's nodes). At typ sample 6 it read 1.904 uV against 2.052 uV for the bench on the same cells, 0.15 uV apart against a tenth of the stretch margin of about 1.8 uV, in 251 s of CPU against 761 s. At slow it did not settle: the mean of the two static states starts 250 to 760 uV from the settled state, the error falls only to about 0.66 of itself each chopping period (a time constant of about 48 us), and sample 1 read 3.99 uV with its period averages still drifting by 0.4 uV a period at 301 us. Sample 2's reset operating point failed at slow. Settling at slow would take about 450 us, most of the 600 us that the bench simulates, so the bench keeps its start from enable (schematic, scratch runs outside the configuration, on a snapshot of the cells taken while the re-bias was in progress, which is no commit).
