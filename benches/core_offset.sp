@@ -39,14 +39,15 @@ ven enr 0 pwl(0 0 12u 0 12.002u {vlogic})
 ren enr en 1k
 
 * the integrator is released from reset away from every clock edge, so that its output
-* starts from its own charge injection only
-vrst rstr 0 pwl(0 0 10u {vlogic} 16.25u {vlogic} 16.252u 0)
-rrst rstr rst 1.5k
+* starts from its own charge injection only. its reset gates are driven at the vdd level
+* from the bench, because a switch driver of its own would be a cell with no layout in
+* the drawn core's configuration
+vrst rstr 0 pwl(0 0 10u {vdd} 16.25u {vdd} 16.252u 0)
+rrst rstr rh 1.5k
 
 * the core, its bias and the integrator
 xb vdd 0 vlogic en ib_main ib_aux1 ib_aux2 ib_int ib_cor bias
 xfill inp inn ch1 ch2 sel intp intn ib_aux1 ib_aux2 vdd vlogic 0 fillin_core
-xrd rst rh rhb rl rlb vdd vlogic 0 switch_driver
 xint intp intn ip in ip in ip in rh ib_int vdd 0 integrator
 
 * real loads on the spare bias outputs
