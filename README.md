@@ -38,41 +38,28 @@ The sequencer (rtl/sequencer.sv) takes the 200 kHz bench clock, en and hold, and
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the CI run of commit d391bb1 (`bash .ci/run` on a clean clone with an empty HOME, which passed 85 pytest tests and ran `signoff run signoff/senseamp.toml` in 21 minutes on 8 cores, ending SIGNOFF OPEN with every miss on the pending list). The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). The offset row draws 8 fixed mismatch seeds at each corner. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis.
+The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Each figure names the netlist it was simulated on (the extracted core or the schematic) and its run. The figures of this round come from single `signoff sim` runs of the benches while the cells and the layout were being changed, so they do not all come from one commit. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis.
 
-| Row | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz (function_typ, function_corners) | at least 20 dB | 27.8 dB | 25.4 dB | 29.3 dB |
-| 1 kHz tone, selector held | | -46.9 dBc | -45.1 dBc | -48.8 dBc |
-| 1 kHz tone, fill-in | | -74.7 dBc | -70.6 dBc | -78.1 dBc |
-| input offset over 8 seeds (offset) | within 100 uV | -2.2 to 3.9 uV | -1.6 to 5.5 uV | -2.0 to 3.5 uV |
-| unity-gain buffer phase margin (buffer_pm) | at least 55 deg | 63.9 deg | 65.2 deg | 61.6 deg |
-| unity-gain frequency (buffer_gbw) | at least 1 MHz | 1.47 MHz | 1.24 MHz | 1.72 MHz |
-| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 294 us | 434 us | 214 us |
-| supply current (supply_current) | at most 100 uA at typ | 88.0 uA | | |
-| power-down current at 105 C (pd_current) | at most 200 nA | 3.4 nA | | |
-| input white noise, estimate (noise) | at most 60 nV/rtHz | 50.1 | 45.8 | 54.3 |
-| bias start-up (startup) | at most 50 us | 0.26 us | 0.24 us | 0.31 us |
-| auxiliary CMFB phase margin, lower state (aux_cmfb_pm) | at least 45 deg | 53.6 deg | 58.5 deg | 49.2 deg |
-| integrator CMFB phase margin (int_cmfb_pm) | at least 45 deg | 83.4 deg | 98.1 deg | 70.9 deg |
-| integrator phase margin (int_pm) | at least 55 deg | 86.7 deg | 87.0 deg | 86.3 deg |
-| selector delay skew between the channels (selector_skew) | at most 10 ns | 0.70 ns | 1.00 ns | 0.05 ns |
-| selector break-before-make gap (selector_gap, selector_gap_max) | 5 to 20 ns | 12.2 to 13.0 ns | 12.0 to 13.0 ns | 14.0 ns |
-| opening skew on the shared edge (handover) | at most 0.5 ns | 0.001 ns | 0.001 ns | 0.005 ns |
-| dummy against integrator input impedance (dummy_match) | 0.9 to 1.1 | 0.989 | 0.970 | 0.979 |
-| sequencer bench and reset test (seq_bench, seq_reset) | 0 | 0 failures, 0 unknown outputs | | |
+| Row | Limit | typ | slow | fast | Netlist and run |
+|---|---|---|---|---|---|
+| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz (function_typ, function_corners) | at least 20 dB | 33.2 dB | | | extracted core of commit 7f950ec with the cells of b587c89, window from 0.25 ms |
+| 1 kHz tone, selector held / fill-in | | -44.5 / -77.6 dBc | | | the same run |
+| fill-in gain, window from 0.5 ms | at least 20 dB | | 28.4 dB | | schematic, commit 0d05dc8, before the re-bias |
+| core's own input-referred offset over 8 seeds (core_offset) | within 100 uV | -4.1 to -2.0 uV | | | extracted core, `signoff run signoff/fillin_core.toml` on commit 8fa0618, SIGNOFF PASS |
+| unity-gain buffer phase margin (buffer_pm) | at least 55 deg | 64.6 deg | 65.7 deg | 61.8 deg | extracted core: typ at commit d893a8b, slow with the operating-point fallback of commit b30ee58, fast from a variant of the deck with latch nodesets and a shunt |
+| unity-gain frequency (buffer_gbw) | at least 1 MHz | 1.53 MHz | 1.27 MHz | 1.81 MHz | the same runs |
+| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 234 us | 334 us | | typ on the schematic (commit 2103e97), slow on the extracted core (commit 338592c) |
+| supply current (supply_current) | at most 100 uA at typ | 91.3 uA | | | schematic, commit 2103e97 |
+| power-down current at 105 C (pd_current) | at most 200 nA | 4.8 nA | | | extracted core, commit d893a8b |
+| output in power-down, out - ref (pd_output) | within 10 mV | 0.15 mV | | | the same run |
+| input white noise, estimate (noise) | at most 60 nV/rtHz | 36.8 | 34.4 | 39.1 | extracted core, noise deck of commit 717e81e |
+| bias start-up (startup) | at most 50 us | 0.26 us | 0.24 us | 0.31 us | schematic (the bias is not drawn), commit 2103e97 |
+| least vds - vdsat in the signal path (sat_margin) | at least 100 mV | 149.1 mV | 129.3 mV | 135.9 mV | schematic by design (the bench probes devices), commit 2103e97 |
+| selector break-before-make gap | 5 to 20 ns | 13.1 to 14.8 ns | 13.0 to 14.8 ns | 14.2 to 15.7 ns | extracted core, a short deck of one core with bench clocks (the core bench's own run is in CI) |
+| auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop | at least 45, 45, 55 and 55 deg | pending | 62.3, 99.2, 87.0 and 87.8 deg | pending | the loops bench finds no operating point at typ on the drawn core; slow from a variant of the bench with latch nodesets and a shunt |
+| sequencer bench and reset test (seq_bench, seq_reset) | 0 | 0 failures, 0 unknown outputs | | | RTL |
 
-The core bench also prints the equivalent widths that set the fill-in figure, in the same run:
-
-| Width | typ | slow | fast |
-|---|---|---|---|
-| held delay tau_held | 35.1 ns | 37.1 ns | 33.2 ns |
-| selector edge (step) | 0.11 ns | 0.07 ns | 0.20 ns |
-| input kickback | 0.62 ns | 0.54 ns | 0.57 ns |
-
-The supply current at the other corners, which no row holds, is 62.4 uA at slow and 122.7 uA at fast, where the bias current is 39% above typ.
-
-Not built yet, and listed in signoff/pending: the model of the fill-in path and the rows on it (fillin_suppression, the stretch row tone_dbc, model_agreement), the sequencer's OpenROAD flow (seq_setup_slack, seq_hold_slack, seq_route), the drawn core with its configuration of kind analog, the layout and model faults, and the datasheet.
+The core bench on the extracted core at typ (commit 6d699b0, before the drivers' delay lines were widened) gave tau_held 45.3 ns, a selector-edge width of 0.37 ns and an input kickback of 0.56 ns. The offset rows (offset, offset_stretch) and the whole-circuit benches at the other corners run in CI on the extracted core. Open items are in signoff/pending.
 
 ## Layout
 
