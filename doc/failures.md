@@ -49,19 +49,24 @@ The buffer bench lost its operating point at the slow corner and then at typ aft
 
 ## Bench times
 
-Wall time of single runs in the CI run of commit d391bb1 (`bash .ci/run`, 21 minutes in all on 8 cores, with up to eight runs sharing the machine), from the run folders; the tone bench gives its own CPU time:
+The first landing's figures below are from the CI run of commit d391bb1 (21 minutes in all on 8 cores); that landing's own CI then took 71 minutes (4286 s) on a machine of the same kind. This round's runs were made on a machine of the same kind shared by four to nine runs at once, and took two to three times the first landing's times for the same circuit (the schematic tone run at slow took 13 minutes of CPU for each simulated millisecond, against 4 before). The extracted core costs about 1.5 times the schematic's CPU for each time point (a 100 us stretch of the amp deck took 4.0 minutes on the extraction and 2.3 on the schematic, with 15% more time points).
 
-| Bench | Simulated | Time a run | Runs in signoff run |
-|---|---|---|---|
-| tone, held | 1.25 ms | 203 to 216 s of CPU | 3 |
-| tone, fill-in | 1.25 ms | 282 to 317 s of CPU | 3 |
-| amp | 1.1 ms | 430 to 437 s | 3 |
-| offset | 0.6 ms | 182 to 219 s | 24 |
-| core | 75 us, four cores in one run | 241 to 346 s | 3 |
-| buffer, loops, noise, startup, pd | | 4 to 32 s | 3 each, pd 1 |
-| seq_tb | | 1.5 s | 1 |
+| Bench | Simulated | Netlist | Time a run, this round | Runs in signoff run | First landing |
+|---|---|---|---|---|---|
+| tone, held | 1.25 ms | extracted | 1048 s of CPU at typ | 3 (now 1.5 ms) | 203 to 216 s |
+| tone, fill-in | 1.25 ms | extracted | 1437 s of CPU at typ | 3 (now 1.5 ms) | 282 to 317 s |
+| tone, held and fill-in | 2.0 ms | schematic | 1109 and 1568 s of CPU at slow | (scratch run) | |
+| amp | 1.1 ms | extracted | 33.8 min at slow | 3 | 430 to 437 s |
+| amp | 1.1 ms | schematic | 22 min at typ, 22 min at slow | | |
+| offset | 0.6 ms | schematic | 761 s of CPU at typ | 24 | 182 to 219 s |
+| core | 75 us, four cores | extracted | 28.0 min at typ (21.8 min at reltol 1e-4) | 3 (now 55 us) | 241 to 346 s |
+| core_offset | 111 us, one core | extracted | 92 s at typ; the whole fillin_core configuration in 1 min 57 s on 8 cores | 8 | |
+| loops | | schematic | 3.0, 13.5 and 2.8 min at typ, slow and fast | 3 | under 32 s |
+| buffer | | extracted | under 1 min at typ and fast, about 10 min at slow with the transient operating point | 3 | under 32 s |
+| noise, startup, pd, headroom | | extracted, headroom schematic | 4 s to 2 min | 3 each, pd 1 | under 32 s |
+| DRC, LVS, extraction, layout fault | | | 11 s, 2 s, 2 s, 3 s | 1 each | |
 
-Every run is under the cap of 10 minutes. The architecture's CPU budget assumed 3 minutes for each simulated millisecond of the whole circuit; the amp bench takes about 6.6 and the fill-in tone run about 4.
+Every run of the amp, tone, core and loops benches is now over the plan's cap of 10 minutes a run, and signoff's own limit of 30 minutes was raised for them in the configuration (amp, tone and core 90 minutes, loops 60). Counted from these times, the whole configuration takes about 800 CPU minutes, about 100 minutes of wall time on 8 cores, of which the offset bench's 24 runs on the extracted core are about half. The plan's budget of 200 core-minutes and 30 minutes is not met. The attempt to start the offset bench near its settled state is recorded below.
 
 ## Open design notes
 
