@@ -66,6 +66,8 @@ The first landing's figures below are from the CI run of commit d391bb1 (21 minu
 | noise, startup, pd, headroom | | extracted, headroom schematic | 4 s to 2 min | 3 each, pd 1 | under 32 s |
 | DRC, LVS, extraction, layout fault | | | 11 s, 2 s, 2 s, 3 s | 1 each | |
 
+One run of `bash .ci/run` on a clean clone of commit cd515d0 with an empty HOME started at 04:21 and had not finished when this round ended, about 90 minutes later. By then it had passed the 113 pytest tests and `signoff run signoff/fillin_core.toml` (SIGNOFF PASS), and the offset bench's 24 runs on the extracted core had taken 14 to 16 minutes each at typ, 16 minutes at slow and 13 minutes at fast, eight at a time, so 47 minutes for the offset bench alone. Their figures were -4.42 to -0.99 uV at typ, -4.95 to -1.11 uV at slow and -3.22 to -0.41 uV at fast. The buffer (64.6 and 61.8 deg, 1.53 and 1.81 MHz at typ and fast), noise (34.4 and 39.1 nV/rtHz at slow and fast) and pd (4.76 nA, 0.146 mV) runs had read their figures, and the tone, amp, core and loops runs were still going.
+
 Every run of the amp, tone, core and loops benches is now over the plan's cap of 10 minutes a run, and signoff's own limit of 30 minutes was raised for them in the configuration (amp, tone and core 90 minutes, loops 60). Counted from these times, the whole configuration takes about 800 CPU minutes, about 100 minutes of wall time on 8 cores, of which the offset bench's 24 runs on the extracted core are about half. The plan's budget of 200 core-minutes and 30 minutes is not met. The attempt to start the offset bench near its settled state is recorded below.
 
 ## Open design notes
