@@ -45,6 +45,7 @@ The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and
 | fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz (function_typ, function_corners) | at least 20 dB | 33.2 dB | | | extracted core of commit 7f950ec with the cells of b587c89, window from 0.25 ms |
 | 1 kHz tone, selector held / fill-in | | -44.5 / -77.6 dBc | | | the same run |
 | fill-in gain, window from 0.5 ms | at least 20 dB | | 28.4 dB | | schematic, commit 0d05dc8, before the re-bias |
+| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -4.42 to -0.99 uV | -4.95 to -1.11 uV | -3.22 to -0.41 uV | extracted core, the offset bench's runs in the CI run of commit cd515d0 |
 | core's own input-referred offset over 8 seeds (core_offset) | within 100 uV | -4.1 to -2.0 uV | | | extracted core, `signoff run signoff/fillin_core.toml` on commit 8fa0618, SIGNOFF PASS |
 | unity-gain buffer phase margin (buffer_pm) | at least 55 deg | 64.6 deg | 65.7 deg | 61.8 deg | extracted core: typ at commit d893a8b, slow with the operating-point fallback of commit b30ee58, fast from a variant of the deck with latch nodesets and a shunt |
 | unity-gain frequency (buffer_gbw) | at least 1 MHz | 1.53 MHz | 1.27 MHz | 1.81 MHz | the same runs |
@@ -59,7 +60,7 @@ The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and
 | auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop | at least 45, 45, 55 and 55 deg | pending | 62.3, 99.2, 87.0 and 87.8 deg | pending | the loops bench finds no operating point at typ on the drawn core; slow from a variant of the bench with latch nodesets and a shunt |
 | sequencer bench and reset test (seq_bench, seq_reset) | 0 | 0 failures, 0 unknown outputs | | | RTL |
 
-The core bench on the extracted core at typ (commit 6d699b0, before the drivers' delay lines were widened) gave tau_held 45.3 ns, a selector-edge width of 0.37 ns and an input kickback of 0.56 ns. The offset rows (offset, offset_stretch) and the whole-circuit benches at the other corners run in CI on the extracted core. Open items are in signoff/pending.
+The core bench on the extracted core at typ (commit 6d699b0, before the drivers' delay lines were widened) gave tau_held 45.3 ns, a selector-edge width of 0.37 ns and an input kickback of 0.56 ns. The whole-circuit tone, amp and core benches at every corner run in CI on the extracted core. Open items are in signoff/pending.
 
 ## Layout
 
