@@ -51,11 +51,14 @@ xfill_pos vdd vlogic en inp3 inn3 ch1 ch2 sel rstc core_fixture
 xfill_neg vdd vlogic en inp4 inn4 ch1 ch2 sel rstc core_fixture
 
 * floating nodes in power-down need a path for the operating point
-.options method=gear reltol=1e-5 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(inp1) v(inn1) v(inp2) v(inn2) v(inp3) v(inn3) v(inp4) v(inn4) v(xheld_pos.intp) v(xheld_pos.intn) v(xheld_neg.intp) v(xheld_neg.intn) v(xfill_pos.intp) v(xfill_pos.intn) v(xfill_neg.intp) v(xfill_neg.intn) v(ch1) v(ch2) v(sel) v(xfill_pos.xfill.s1) v(xfill_pos.xfill.s2) v(xfill_pos.xfill.d1p) v(xfill_pos.xfill.d2p) v(xheld_pos.xfill.c1p) v(xheld_pos.xfill.c1n) v(xheld_pos.xfill.c2p) v(xheld_pos.xfill.c2n) v(xheld_neg.xfill.c1p) v(xheld_neg.xfill.c1n) v(xheld_neg.xfill.c2p) v(xheld_neg.xfill.c2n)
-.tran 1n 55u 0 2n
+.tran 1n 55u 0 10n
 
 .control
+* ngspice cuts trtol to 1 where there are xspice devices (the sequencer); the
+* default of 7 holds the same figures with fewer time points
+set xtrtol=7
 run
 linearize v(inp1) v(inn1) v(inp2) v(inn2) v(inp3) v(inn3) v(inp4) v(inn4) v(xheld_pos.intp) v(xheld_pos.intn) v(xheld_neg.intp) v(xheld_neg.intn) v(xfill_pos.intp) v(xfill_pos.intn) v(xfill_neg.intp) v(xfill_neg.intn) v(ch1) v(ch2) v(sel) v(xfill_pos.xfill.s1) v(xfill_pos.xfill.s2) v(xfill_pos.xfill.d1p) v(xfill_pos.xfill.d2p) v(xheld_pos.xfill.c1p) v(xheld_pos.xfill.c1n) v(xheld_pos.xfill.c2p) v(xheld_pos.xfill.c2n) v(xheld_neg.xfill.c1p) v(xheld_neg.xfill.c1n) v(xheld_neg.xfill.c2p) v(xheld_neg.xfill.c2n)
 set wr_singlescale

@@ -5,11 +5,16 @@ whole circuit at 0 mV sense, offset averaged over whole chopping periods
 rin cm inp 1k
 
 * nodes float in power-down, so they get a path for the operating point
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12
 .save v(out) v(ref) v(ch1)
-.tran 20n 600u 0 100n
+* the offset-correction loop settles with one pole, so the post-processing reads the
+* settled value from the geometric decay of the period means from 160 us on
+.tran 20n 320u 0 100n
 
 .control
+* ngspice cuts trtol to 1 where there are xspice devices (the sequencer); the
+* default of 7 holds the same figures with about two thirds of the time points
+set xtrtol=7
 run
 linearize v(out) v(ref) v(ch1)
 set wr_singlescale

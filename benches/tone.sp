@@ -9,9 +9,13 @@ rin sense inp 1k
 * nodes float in power-down, so they get a path for the operating point
 .options method=gear reltol=1e-3 rshunt=1e12
 .save v(out) v(ref)
-.tran 10n 1.5m 0 10n
+* steps of up to 50 ns, written out on a 10 ns grid, read the same tones as 10 ns steps
+.tran 10n 1.5m 0 50n
 
 .control
+* ngspice cuts trtol to 1 where there are xspice devices (the sequencer); the
+* default of 7 holds the same figures with fewer time points
+set xtrtol=7
 run
 linearize v(out) v(ref)
 set wr_singlescale

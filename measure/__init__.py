@@ -1,7 +1,7 @@
 """Measurements on ngspice results: tone levels, period averages, settling and loop gain."""
 
 from .loop import loop_margin, return_ratio, worst_margin
-from .periods import offset_from_slopes, period_averages, period_slopes, rising_edges, settling_time
+from .periods import offset_from_slopes, period_averages, period_slopes, rising_edges, settled_value, settling_time
 from .spice import comment_value, spice_number
 from .tone import tone_dbc, tone_level, uniform_step
 from .wrdata import read_columns

@@ -96,3 +96,40 @@ def offset_from_slopes(zero, stepped, step):
     if abs(gain) * abs(step) <= 10 * max(np.ptp(zero), np.ptp(stepped)):
         raise ValueError("the step moves the slope by less than ten times its spread between periods")
     return float(np.mean(zero) / gain), float(np.ptp(zero) / abs(gain))
+
+
+def settled_value(averages, ratio_max=0.9, steps=90):
+    """Settled value of period averages that decay geometrically, a_k = c + A r^k.
+
+    The offset-correction loop settles with one dominant pole, so each
+    chopping period's mean error is a fixed ratio r of the one before. For a
+    given r the least-squares c and A follow; r is taken on a grid from 0 to
+    ratio_max and then refined by golden-section search around the grid's
+    best. Returns c, r and the rms residual of the fit."""
+    averages = np.asarray(averages, dtype=float)
+    if averages.ndim != 1 or averages.size < 4:
+        raise ValueError("the settled value needs at least 4 period averages")
+    if not np.all(np.isfinite(averages)):
+        raise ValueError("period averages must be finite")
+    k = np.arange(averages.size)
+
+    def fit(ratio):
+        basis = np.column_stack([np.ones_like(averages), ratio ** k])
+        coeffs = np.linalg.lstsq(basis, averages, rcond=None)[0]
+        return float(np.sum((basis @ coeffs - averages) ** 2)), float(coeffs[0])
+
+    grid = np.linspace(0.0, ratio_max, steps + 1)
+    best = int(np.argmin([fit(ratio)[0] for ratio in grid]))
+    if best == steps:
+        raise ValueError(f"period averages decay by a ratio of at least {ratio_max:g} a period, too slowly to extrapolate")
+    low, high = grid[max(best - 1, 0)], grid[best + 1]
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if fit(left)[0] <= fit(right)[0]:
+            high = right
+        else:
+            low = left
+    ratio = (low + high) / 2
+    error, value = fit(ratio)
+    return value, float(ratio), float(np.sqrt(error / averages.size))

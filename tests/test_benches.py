@@ -50,27 +50,30 @@ def chopping_clock(stop, step=STEP):
     return time, np.interp(time, corners, levels)
 
 
-def amp_record(path, stop=1100e-6, idd=82e-6, sense_step=50e-3):
-    """amp.txt with a first-order wake-up from 50 us (tau 40 us, 50 mV), a gain of 9.98 and chopper ripple."""
+def amp_record(path, stop=700e-6, idd=82e-6, sense_step=50e-3, tau=40e-6):
+    """amp.txt with a first-order wake-up from 50 us (tau 40 us, 50 mV), a step at 450 us, a gain of 9.98 and chopper ripple."""
     time, ch1 = chopping_clock(stop)
     ripple = 2 * ch1 / HIGH - 1
-    sense = sense_step * np.clip((time - 700e-6) / 1e-6, 0, 1)
-    output = 5e-3 + 50e-3 * np.exp(-np.clip(time - 50e-6, 0, None) / 40e-6) + 2e-3 * ripple
-    output += 9.98 * sense * (1 - np.exp(-np.clip(time - 700e-6, 0, None) / 20e-6))
+    sense = sense_step * np.clip((time - 450e-6) / 1e-6, 0, 1)
+    output = 5e-3 + 50e-3 * np.exp(-np.clip(time - 50e-6, 0, None) / tau) + 2e-3 * ripple
+    output += 9.98 * sense * (1 - np.exp(-np.clip(time - 450e-6, 0, None) / 10e-6))
     write_table(path, {"time": time, "out": 0.9 + output, "ref": np.full_like(time, 0.9), "inp": 0.9 + sense,
                        "ch1": ch1, "idd": idd + 10e-6 * ripple})
 
 
-def test_amp_figures(tmp_path):
-    amp_record(tmp_path / "amp.txt")
+# with a 60 us time constant the output is still about 60 uV from final at the step, which
+# the mean of the last periods would take for final; the geometric fit reads the true final
+@pytest.mark.parametrize("tau", [40e-6, 60e-6])
+def test_amp_figures(tmp_path, tau):
+    amp_record(tmp_path / "amp.txt", tau=tau)
     status, figures, _ = bench("amp_post.py", tmp_path)
     assert status == 0
 
     # first period whose exact average is within 200 uV, counted from enable at 10 us, with ch1
     # crossing half its level midway between two samples
-    ends = FIRST_RISE + STEP / 2 + PERIOD * np.arange(1, 40)
+    ends = FIRST_RISE + STEP / 2 + PERIOD * np.arange(1, 20)
     starts = ends - PERIOD
-    exact = 50e-3 * 40e-6 / PERIOD * (np.exp(-(starts - 50e-6) / 40e-6) - np.exp(-(ends - 50e-6) / 40e-6))
+    exact = 50e-3 * tau / PERIOD * (np.exp(-(starts - 50e-6) / tau) - np.exp(-(ends - 50e-6) / tau))
     expected = ends[np.flatnonzero(exact <= 200e-6)[0]] - 10e-6
     assert figures["t_wake_us"] == pytest.approx(expected * 1e6, abs=1e-3)
     assert figures["idd_ua"] == pytest.approx(82.0, abs=1e-3)
@@ -85,7 +88,7 @@ def test_amp_timeline_options(tmp_path):
 
 
 @pytest.mark.parametrize("record, reason", [
-    ({"stop": 1000e-6}, "not over"),
+    ({"stop": 650e-6}, "not over"),
     ({"idd": -82e-6}, "not positive"),
     ({"sense_step": 0.0}, "sense step"),
 ])
@@ -100,10 +103,10 @@ def test_amp_missing_file_fails(tmp_path):
     assert status != 0 and "no such file" in stderr and not figures
 
 
-def offset_record(path, offset=35e-6, drift=0.0):
-    """offset.txt over 600 us with an input offset, chopper ripple and an output drift (V/s)."""
+def offset_record(path, offset=35e-6, drift=0.0, tail=0.0, tau=46e-6):
+    """offset.txt over 600 us with an input offset, chopper ripple, an output drift (V/s) and a settling tail."""
     time, ch1 = chopping_clock(600e-6)
-    output = 10 * offset + 1e-3 * (2 * ch1 / HIGH - 1) + drift * time
+    output = 10 * offset + 1e-3 * (2 * ch1 / HIGH - 1) + drift * time + 10 * tail * np.exp(-time / tau)
     write_table(path, {"time": time, "out": 1.0 + output, "ref": np.full_like(time, 1.0), "ch1": ch1})
 
 
@@ -112,21 +115,25 @@ def test_offset_figures(tmp_path):
     status, figures, _ = bench("offset_post.py", tmp_path)
     assert status == 0
     assert figures["vos_uv"] == pytest.approx(-35.0, abs=1e-3)
-    assert figures["vos_spread_uv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["vos_fit_rms_uv"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_offset_drift_shows_in_spread(tmp_path):
+def test_offset_settling_tail_is_extrapolated(tmp_path):
+    # a tail of 1 mV at the input with a 46 us time constant, as at the slow corner,
+    # is still above 1 uV in the last period before 320 us, and the fit reads the settled -2 uV through it
+    offset_record(tmp_path / "offset.txt", offset=-2e-6, tail=1e-3)
+    status, figures, _ = bench("offset_post.py", tmp_path, "--to-us", 320)
+    assert status == 0
+    assert figures["vos_last_uv"] > -1.0
+    assert figures["vos_uv"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["vos_ratio"] == pytest.approx(np.exp(-20 / 46), abs=0.002)
+
+
+def test_offset_drift_fails(tmp_path):
+    # a drift is no geometric decay, and the bench can't tell where it would settle
     offset_record(tmp_path / "offset.txt", drift=10.0)
-    status, figures, _ = bench("offset_post.py", tmp_path)
-    assert status == 0
-
-    # periods end at 425 to 585 us in the last 200 us
-    assert figures["vos_spread_uv"] == pytest.approx(10.0 / 10 * 160e-6 * 1e6, abs=1e-3)
-    assert figures["vos_uv"] == pytest.approx(35.0 + 10.0 / 10 * 495e-6 * 1e6, abs=0.05)
-
-    status, figures, _ = bench("offset_post.py", tmp_path, "--from-us", 100, "--to-us", 200)
-    assert status == 0
-    assert figures["vos_spread_uv"] == pytest.approx(10.0 / 10 * 60e-6 * 1e6, abs=1e-3)
+    status, figures, stderr = bench("offset_post.py", tmp_path)
+    assert status != 0 and "too slowly" in stderr and not figures
 
 
 def test_offset_bad_input_fails(tmp_path):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import period_averages, rising_edges, settling_time
+from measure import period_averages, rising_edges, settled_value, settling_time
 
 STEP = 10e-9
 FIRST_RISE = 25e-6
@@ -114,3 +114,19 @@ def test_never_settling_fails():
         settling_time([], [], 0, 0, 0.2e-3)
     with pytest.raises(ValueError, match="finite"):
         settling_time(ends, [0, 0, np.nan, 0], 0, 0, 0.2e-3)
+
+
+@pytest.mark.parametrize("amplitude", [30e-6, -30e-6])
+def test_settled_value_of_a_geometric_tail(amplitude):
+    averages = -2e-6 + amplitude * 0.65 ** np.arange(7)
+    value, ratio, rms = settled_value(averages)
+    assert value == pytest.approx(-2e-6, abs=1e-10)
+    assert ratio == pytest.approx(0.65, abs=1e-6)
+    assert rms < 1e-12
+
+
+def test_settled_value_refuses_a_drift_or_too_few_periods():
+    with pytest.raises(ValueError, match="too slowly"):
+        settled_value(1e-6 * np.arange(8))
+    with pytest.raises(ValueError, match="at least 4"):
+        settled_value([1.0, 0.5, 0.25])

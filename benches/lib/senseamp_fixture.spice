@@ -12,8 +12,8 @@ vl vlogic 0 pwl(0 0 10u {vlogic})
 vcm cm 0 pwl(0 0 10u {vcm})
 
 * a pulse train on a resistor of its own holds the step to 12.5 ns through the
-* ramp, where longer steps stopped the slow corner
-vtick tick 0 pulse(0 1 0 12.5n 12.5n 12.5n 50n 260)
+* ramp and the bias's start-up after enable, where longer steps stopped the slow corner
+vtick tick 0 pulse(0 1 0 12.5n 12.5n 12.5n 50n 400)
 rtick tick 0 1k
 
 * bench reference with its own resistance
