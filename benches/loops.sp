@@ -35,6 +35,11 @@ xd1 ch1 p1s p1sb p1x p1xb vdd vlogic 0 switch_driver
 xd2 ch2 p2s p2sb p2x p2xb vdd vlogic 0 switch_driver
 xds sel s2 s2b s1 s1b vdd vlogic 0 switch_driver
 
+* the drivers are latches, pointed at their state with the inputs low
+.nodeset v(xd1.lt)=0 v(xd1.lb)={vdd} v(xd1.na)=0 v(xd1.nb)={vdd} v(xd1.fba)=0 v(xd1.fbb)={vdd} v(xd1.da1)={vdd} v(xd1.db1)=0
+.nodeset v(xd2.lt)=0 v(xd2.lb)={vdd} v(xd2.na)=0 v(xd2.nb)={vdd} v(xd2.fba)=0 v(xd2.fbb)={vdd} v(xd2.da1)={vdd} v(xd2.db1)=0
+.nodeset v(xds.lt)=0 v(xds.lb)={vdd} v(xds.na)=0 v(xds.nb)={vdd} v(xds.fba)=0 v(xds.fbb)={vdd} v(xds.da1)={vdd} v(xds.db1)=0
+
 * channel 1, selected
 xci1 inp inn a1p a1n p1s p1x 0 chopper
 xa1 a1p a1n o1p o1n sen1p sen1n ib_aux1 vdd 0 aux_ota
@@ -69,6 +74,7 @@ xw10 intn 0 cparasitic c=20f
 
 * integrator, capacitor and sense ports broken out
 xdr rst rh rhb rl rlb vdd vlogic 0 switch_driver
+.nodeset v(xdr.lt)=0 v(xdr.lb)={vdd} v(xdr.na)=0 v(xdr.nb)={vdd} v(xdr.fba)=0 v(xdr.fbb)={vdd} v(xdr.da1)={vdd} v(xdr.db1)=0
 xint intp intn ip in capp capn senp senn rh ib_int vdd 0 integrator
 vcapp capp ip dc 0 ac 0
 vcapn capn in dc 0 ac 0 180
@@ -103,6 +109,10 @@ xw14 mn 0 cparasitic c=20f
 xbl vdd 0 vlogic en lib_main lib_aux1 lib_aux2 lib_int lib_cor bias
 .nodeset v(xbl.enh)={vdd} v(xbl.enhb)=0
 xfl lp ln ch1 ch2 sel lintp lintn lib_aux1 lib_aux2 vdd vlogic 0 fillin_core
+* its drivers likewise, by their schematic names, which the bench tool maps onto the extraction
+.nodeset v(xfl.xd1.lt)=0 v(xfl.xd1.lb)={vdd} v(xfl.xd1.na)=0 v(xfl.xd1.nb)={vdd} v(xfl.xd1.fba)=0 v(xfl.xd1.fbb)={vdd} v(xfl.xd1.da1)={vdd} v(xfl.xd1.db1)=0
+.nodeset v(xfl.xd2.lt)=0 v(xfl.xd2.lb)={vdd} v(xfl.xd2.na)=0 v(xfl.xd2.nb)={vdd} v(xfl.xd2.fba)=0 v(xfl.xd2.fbb)={vdd} v(xfl.xd2.da1)={vdd} v(xfl.xd2.db1)=0
+.nodeset v(xfl.xds.lt)=0 v(xfl.xds.lb)={vdd} v(xfl.xds.na)=0 v(xfl.xds.nb)={vdd} v(xfl.xds.fba)=0 v(xfl.xds.fbb)={vdd} v(xfl.xds.da1)={vdd} v(xfl.xds.db1)=0
 xdrl rstl lrh lrhb lrl lrlb vdd vlogic 0 switch_driver
 xintl lintp lintn lip lin lip lin lip lin lrh lib_int vdd 0 integrator
 vlbp lcp lip dc 0 ac 0
@@ -128,10 +138,16 @@ xw18 ln 0 cparasitic c=20f
 .param ns_d1=1.4 ns_d2=1.4 ns_ld1=1.4 ns_ld2=1.4
 vrstl rstlr 0 pwl(0 {vlogic*max(held, presettle)} 1u {vlogic*max(held, presettle)} 1.002u {vlogic*held*(1-presettle)})
 rrstl rstlr rstl 1.5k
+* its reset driver, high until released
+.nodeset v(xdrl.lt)={vdd*max(held, presettle)} v(xdrl.lb)={vdd*(1-max(held, presettle))} v(xdrl.na)={vdd*max(held, presettle)} v(xdrl.nb)={vdd*(1-max(held, presettle))}
+.nodeset v(xdrl.fba)={vdd*max(held, presettle)} v(xdrl.fbb)={vdd*(1-max(held, presettle))} v(xdrl.da1)={vdd*(1-max(held, presettle))} v(xdrl.db1)={vdd*max(held, presettle)}
 .nodeset v(lip)={ns_ip} v(lin)={ns_in} v(lintp)={ns_intp} v(lintn)={ns_intn} v(lca)={ns_ca} v(lcb)={ns_cb} v(lout)={ns_out} v(ln)={ns_out}
 * the dummy loads of both copies float in the operating point, behind switches that are off
-.nodeset v(d1p)={ns_d1} v(d1n)={ns_d1} v(d2p)={ns_d2} v(d2n)={ns_d2}
-.nodeset v(xfl.d1p)={ns_ld1} v(xfl.d1n)={ns_ld1} v(xfl.d2p)={ns_ld2} v(xfl.d2n)={ns_ld2}
+* with no dc path, so every node gets one. their centres are pointed as well, because the
+* released loop's operating point diverges on them otherwise.
+.options rshunt=1e12
+.nodeset v(d1p)={ns_d1} v(d1n)={ns_d1} v(xmux.m1)={ns_d1} v(d2p)={ns_d2} v(d2n)={ns_d2} v(xmux.m2)={ns_d2}
+.nodeset v(xfl.d1p)={ns_ld1} v(xfl.d1n)={ns_ld1} v(xfl.xmux.m1)={ns_ld1} v(xfl.d2p)={ns_ld2} v(xfl.d2n)={ns_ld2} v(xfl.xmux.m2)={ns_ld2}
 
 .control
 set num_threads=1
@@ -275,7 +291,11 @@ let vl[0] = v(lip)
 let vl[1] = v(lin)
 let vl[2] = v(lout) - v(lref)
 echo "offset-correction loop, integrator outputs and out - ref in v: $&vl"
-if v(lip) lt 0.4 or v(lin) lt 0.4 or v(lip) gt v(vdd) - 0.4 or v(lin) gt v(vdd) - 0.4 or abs(v(lout) - v(lref)) gt 0.2
+* written as a pass condition, because a condition on vectors that a failed operating point
+* left undefined reads as false
+let loop_settled = v(lip) ge 0.4 and v(lin) ge 0.4 and v(lip) le v(vdd) - 0.4 and v(lin) le v(vdd) - 0.4 and abs(v(lout) - v(lref)) le 0.2
+if loop_settled
+else
   echo "error: the offset-correction loop has not settled in the operating point"
   quit 1
 end

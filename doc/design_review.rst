@@ -28,7 +28,7 @@ First review
      - The core bench prints tau_held_ns, the selector-edge width and the kickback width. The tone bench.
    * - Default tolerances and long runs break the tone figures and the CPU cap.
      - serious
-     - Gear integration in every whole-circuit bench, at reltol 1e-5 in the core bench and at a looser reltol elsewhere only with a recorded run at ten times tighter tolerance (1e-3 in the tone bench, 1e-4 in the amp and offset benches). A step of at most 10 ns through the whole tone run, held and fill-in as two runs side by side, and each bench's time recorded.
+     - Gear integration in every whole-circuit bench, each looser setting only with a recorded run at ten times tighter tolerance (reltol 1e-3 in the tone, amp and offset benches, 1e-4 in the core bench, and ngspice's default trtol of 7 restored where the sequencer's XSPICE devices would cut it to 1). The tone run steps at up to 50 ns, checked against 10 ns steps, and is written out on a 10 ns grid, held and fill-in as two runs side by side, and each bench's time is recorded.
      - The simulator-floor test in ``tests/test_floor.py``, on the tone bench's settings. The convergence records and bench times in the design failure notes.
    * - The model omits the auxiliary loop's response at the tone frequency.
      - moderate
@@ -99,14 +99,14 @@ The first landing was reviewed against its own results, and the plan's layout, m
    * - The offset-correction loop (auxiliary channel, integrator, cor_ota, main amplifier, gain network) has no stability figure.
      - serious
      - Its loop gain is taken with the choppers static, on a second copy of the circuit closed through the main amplifier and the gain network and broken at cor_ota's inputs by Middlebrook's double injection, so its loading is kept.
-     - The loops bench prints aux_loop_pm_deg and f_x_khz (row aux_loop_pm, at least 55 deg). On the drawn core the bench finds no operating point at typ, so the row is on the pending list.
+     - The loops bench prints aux_loop_pm_deg and f_x_khz (row aux_loop_pm, at least 55 deg). On the drawn core it read 87.0, 87.8 and 85.6 deg with f_x of 5.37, 3.30 and 9.49 kHz at typ, slow and fast, once its drivers and dummy centres were given nodesets.
    * - With en low the main amplifier's first-stage output floats and out sits near 0.7 V at 105 C.
      - moderate
      - Both output devices are held off in power-down, so out rests at ref through the gain network.
      - The pd bench prints pd_out_mv beside idd_na (row pd_current).
    * - The wake-up reference is read while the output still moves at the slow corner.
      - moderate
-     - A run with the sense step 300 us later was compared with the bench.
+     - A run with the sense step 300 us later was compared with the bench, and later the extrapolated final value of the shortened bench.
      - The recorded run in the design failure notes.
    * - The tone window opens on the offset loop's settling tail, so the slow corner's fill-in gain read 25.4 dB instead of about 28.3 dB.
      - moderate
@@ -114,7 +114,7 @@ The first landing was reviewed against its own results, and the plan's layout, m
      - A recorded run with the window 0.5 ms later moved the fill-in gain by 0.14 dB (design failure notes). Rows function_typ and function_corners.
    * - The offset bench simulates a whole wake-up in each of its 24 runs and is the largest share of CI.
      - moderate
-     - Not fixed. A start from the mean of the two static chopper states agreed with the bench within 0.15 uV at typ in a third of its CPU time, but was not settled at the slow corner by 300 us, so the bench still starts from enable.
+     - A start from the mean of the two static chopper states was not settled at the slow corner by 300 us. The bench instead runs to 320 us and reads the settled value from the geometric decay of the period means from 160 us, which agreed with a 600 us run's settled value within 0.04 uV over the 8 samples at slow. The amp bench reads its final value the same way and steps at 450 us.
      - The attempt is recorded in the design failure notes. Rows offset and offset_stretch.
    * - The auxiliary input pair's gate capacitance gives a kickback width of 0.54 to 0.62 ns against its 0.15 ns share, and the listed widths explain only half of the fill-in residual.
      - minor
@@ -138,5 +138,5 @@ The first landing was reviewed against its own results, and the plan's layout, m
      - Row core_offset, 8 samples at each corner, in the configuration of the drawn core.
    * - The CPU budget does not close once the extracted core and the remaining benches are added.
      - serious
-     - core_offset is one short copy of the core, and the core bench runs 55 us. The offset bench still times a wake-up in each run. Each bench's time is measured and recorded, and the budget is not met.
+     - core_offset is one short copy of the core, and the core bench runs 55 us. The offset bench runs 320 us and the amp bench 700 us, and trtol is restored. Each bench's time is measured and recorded, and the budget is still not met (about 400 core-minutes).
      - Bench times and CI's wall time in the design failure notes.

@@ -38,29 +38,29 @@ The sequencer (rtl/sequencer.sv) takes the 200 kHz bench clock, en and hold, and
 
 ## Results
 
-The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Each figure names the netlist it was simulated on (the extracted core or the schematic) and its run. The figures of this round come from single `signoff sim` runs of the benches while the cells and the layout were being changed, so they do not all come from one commit. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis.
+The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Each figure names the netlist it was simulated on (the extracted core or the schematic) and its run. Most figures come from single `signoff sim` runs of the benches, so they do not all come from one commit. Runs named "this round" are on the cells of commit afac0a2 with the bench decks of commit 969461a. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis.
 
 | Row | Limit | typ | slow | fast | Netlist and run |
 |---|---|---|---|---|---|
-| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz (function_typ, function_corners) | at least 20 dB | 33.2 dB | | | extracted core of commit 7f950ec with the cells of b587c89, window from 0.25 ms |
-| 1 kHz tone, selector held / fill-in | | -44.5 / -77.6 dBc | | | the same run |
-| fill-in gain, window from 0.5 ms | at least 20 dB | | 28.4 dB | | schematic, commit 0d05dc8, before the re-bias |
-| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -4.42 to -0.99 uV | -4.95 to -1.11 uV | -3.22 to -0.41 uV | extracted core, the offset bench's runs in the CI run of commit cd515d0 |
+| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz (function_typ, function_corners) | at least 20 dB | 31.7 dB | 32.2 dB | 32.2 dB | extracted core, this round (typ before the start-up pulse train was lengthened) |
+| 1 kHz tone, selector held / fill-in | | -46.5 / -78.1 dBc | -44.3 / -76.5 dBc | -48.6 / -80.7 dBc | the same runs |
+| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -4.42 to -0.99 uV | -5.35 to -1.56 uV (seeds 1 to 6) | -3.22 to -0.41 uV | extracted core; slow this round, settled values; typ and fast from the CI run of commit cd515d0, means over 400 to 600 us |
 | core's own input-referred offset over 8 seeds (core_offset) | within 100 uV | -4.1 to -2.0 uV | | | extracted core, `signoff run signoff/fillin_core.toml` on commit 8fa0618, SIGNOFF PASS |
 | unity-gain buffer phase margin (buffer_pm) | at least 55 deg | 64.6 deg | 65.7 deg | 61.8 deg | extracted core: typ at commit d893a8b, slow with the operating-point fallback of commit b30ee58, fast from a variant of the deck with latch nodesets and a shunt |
 | unity-gain frequency (buffer_gbw) | at least 1 MHz | 1.53 MHz | 1.27 MHz | 1.81 MHz | the same runs |
-| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 234 us | 334 us | | typ on the schematic (commit 2103e97), slow on the extracted core (commit 338592c) |
-| supply current (supply_current) | at most 100 uA at typ | 91.3 uA | | | schematic, commit 2103e97 |
+| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 234 us | 334 us | 154 us | extracted core, this round (slow before the start-up pulse train was lengthened) |
+| supply current (supply_current) | at most 100 uA at typ | 90.7 uA | | | the same run at typ |
 | power-down current at 105 C (pd_current) | at most 200 nA | 4.8 nA | | | extracted core, commit d893a8b |
 | output in power-down, out - ref (pd_output) | within 10 mV | 0.15 mV | | | the same run |
 | input white noise, estimate (noise) | at most 60 nV/rtHz | 36.8 | 34.4 | 39.1 | extracted core, noise deck of commit 717e81e |
 | bias start-up (startup) | at most 50 us | 0.26 us | 0.24 us | 0.31 us | schematic (the bias is not drawn), commit 2103e97 |
 | least vds - vdsat in the signal path (sat_margin) | at least 100 mV | 149.1 mV | 129.3 mV | 135.9 mV | schematic by design (the bench probes devices), commit 2103e97 |
-| selector break-before-make gap | 5 to 20 ns | 13.1 to 14.8 ns | 13.0 to 14.8 ns | 14.2 to 15.7 ns | extracted core, a short deck of one core with bench clocks (the core bench's own run is in CI) |
-| auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop | at least 45, 45, 55 and 55 deg | pending | 62.3, 99.2, 87.0 and 87.8 deg | pending | the loops bench finds no operating point at typ on the drawn core; slow from a variant of the bench with latch nodesets and a shunt |
+| selector break-before-make gap (selector_gap, selector_gap_max) | 5 to 20 ns | 13.0 to 14.2 ns | 13.0 to 14.0 ns | 14.1 to 15.7 ns | extracted core, the core bench, this round |
+| selector skew between the channels (selector_skew) | at most 10 ns | 0.69 ns | 2.12 ns | 0.73 ns | the same runs |
+| auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop (aux_cmfb_pm, int_cmfb_pm, int_pm, aux_loop_pm) | at least 45, 45, 55 and 55 deg | 56.5, 86.2, 86.7 and 87.0 deg | 62.3, 99.2, 87.0 and 87.8 deg | 51.3, 73.2, 86.3 and 85.6 deg | the offset-correction loop's copy on the extracted core, the others on the cells; the loops bench this round, with f_x of 5.37, 3.30 and 9.49 kHz |
 | sequencer bench and reset test (seq_bench, seq_reset) | 0 | 0 failures, 0 unknown outputs | | | RTL |
 
-The core bench on the extracted core at typ (commit 6d699b0, before the drivers' delay lines were widened) gave tau_held 45.3 ns, a selector-edge width of 0.37 ns and an input kickback of 0.56 ns. The whole-circuit tone, amp and core benches at every corner run in CI on the extracted core. Open items are in signoff/pending.
+The core bench on the extracted core this round gave tau_held of 38.8, 41.6 and 36.5 ns, a selector-edge width of 0.36, 0.46 and 0.33 ns and an input kickback of 0.66, 0.69 and 0.68 ns at typ, slow and fast. The whole-circuit tone, amp and core benches at every corner run in CI on the extracted core. Open items are in signoff/pending.
 
 ## Layout
 

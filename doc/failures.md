@@ -20,7 +20,7 @@ The first core bench saved every node of four cores and reached ngspice's 4 GB d
 
 ## Run time of the whole-circuit benches
 
-At reltol 1e-5 with gear integration, one tone run (1.25 ms at a step of at most 10 ns) took over 17 minutes of CPU at typ, and the amp bench over 14 minutes for 1.1 ms, against the cap of 10 minutes a run. The amp and offset benches now run at reltol 1e-4. The fill-in tone run needed three more attempts:
+At reltol 1e-5 with gear integration, one tone run (1.25 ms at a step of at most 10 ns) took over 17 minutes of CPU at typ, and the amp bench over 14 minutes for 1.1 ms, against the cap of 10 minutes a run. The amp and offset benches then moved to reltol 1e-4 (their present settings are under Bench times). The fill-in tone run needed three more attempts:
 
 | Attempt | Fill-in run, CPU | Fill-in gain at typ | Outcome |
 |---|---|---|---|
@@ -49,26 +49,35 @@ The buffer bench lost its operating point at the slow corner and then at typ aft
 
 ## Bench times
 
-The first landing's figures below are from the CI run of commit d391bb1 (21 minutes in all on 8 cores); that landing's own CI then took 71 minutes (4286 s) on a machine of the same kind. This round's runs were made on a machine of the same kind shared by four to nine runs at once, and took two to three times the first landing's times for the same circuit (the schematic tone run at slow took 13 minutes of CPU for each simulated millisecond, against 4 before). The extracted core costs about 1.5 times the schematic's CPU for each time point (a 100 us stretch of the amp deck took 4.0 minutes on the extraction and 2.3 on the schematic, with 15% more time points).
+ngspice cuts trtol from 7 to 1 in every deck that holds XSPICE devices, which here means every deck with the sequencer ("Reducing trtol to 1 for xspice 'A' devices" in each log). A profile of the offset deck over its first 150 us at typ on the extracted core counted 26,178 accepted time points in 189 s of CPU at reltol 1e-4 and trtol 1. With `set xtrtol=7`, the variable that restores ngspice's default, it took 16,456 points and 131 s, and at reltol 1e-3 with xtrtol=7 10,261 points and 71 s. trtol=25 in the options line and itl4=40 changed nothing, and trapezoidal integration saved 17%. The amp, offset, tone and core decks now set xtrtol=7, the amp and offset decks run at reltol 1e-3, the core deck at 1e-4 with steps of up to 10 ns, and the tone deck with steps of up to 50 ns written out on its 10 ns grid. Each setting was run against a tighter one on the same cells (this round's, those of commit afac0a2), at typ on the extracted core:
 
-| Bench | Simulated | Netlist | Time a run, this round | Runs in signoff run | First landing |
+| Bench | Figure | Bench's setting | Tighter setting | Moved | Tenth of the margin |
 |---|---|---|---|---|---|
-| tone, held | 1.25 ms | extracted | 1048 s of CPU at typ | 3 (now 1.5 ms) | 203 to 216 s |
-| tone, fill-in | 1.25 ms | extracted | 1437 s of CPU at typ | 3 (now 1.5 ms) | 282 to 317 s |
-| tone, held and fill-in | 2.0 ms | schematic | 1109 and 1568 s of CPU at slow | (scratch run) | |
-| amp | 1.1 ms | extracted | 33.8 min at slow | 3 | 430 to 437 s |
-| amp | 1.1 ms | schematic | 22 min at typ, 22 min at slow | | |
-| offset | 0.6 ms | schematic | 761 s of CPU at typ | 24 | 182 to 219 s |
-| core | 75 us, four cores | extracted | 28.0 min at typ (21.8 min at reltol 1e-4) | 3 (now 55 us) | 241 to 346 s |
-| core_offset | 111 us, one core | extracted | 92 s at typ; the whole fillin_core configuration in 1 min 57 s on 8 cores | 8 | |
-| loops | | schematic | 3.0, 13.5 and 2.8 min at typ, slow and fast | 3 | under 32 s |
-| buffer | | extracted | under 1 min at typ and fast, about 10 min at slow with the transient operating point | 3 | under 32 s |
-| noise, startup, pd, headroom | | extracted, headroom schematic | 4 s to 2 min | 3 each, pd 1 | under 32 s |
-| DRC, LVS, extraction, layout fault | | | 11 s, 2 s, 2 s, 3 s | 1 each | |
+| offset, no mismatch | vos_uv | -1.953 uV (reltol 1e-3) | -1.819 uV (1e-4) | 0.13 uV | 1.7 uV (stretch row) |
+| amp | t_wake_us | 234.25 us (reltol 1e-3) | 234.25 us (1e-4) | 0 | 26.6 us |
+| amp | idd_ua | 90.741 uA | 90.743 uA | 0.002 uA | 0.93 uA |
+| core | sel_skew_ns | 0.69 ns (reltol 1e-4, 10 ns steps) | 0.98 ns (1e-5, 2 ns) | 0.29 ns | 0.90 ns |
+| core | gap_ns | 13.02 ns | 13.19 ns | 0.17 ns | 0.82 ns |
+| core | gap_max_ns | 14.23 ns | 14.24 ns | 0.01 ns | 0.58 ns |
+| core | handover_ns, dummy_ratio | 0.0005 ns, 0.9895 | 0.0005 ns, 0.9895 | 0 | 0.05 ns, 0.0095 |
+| tone | fillin_gain_db | 31.67 dB (50 ns steps) | 31.71 dB (10 ns), 31.64 dB (20 ns) | 0.04 dB | 1.17 dB |
+| tone | tone_fillin_dbc | -78.15 dBc | -78.17 dBc (10 ns) | 0.03 dB | |
+| tone | fillin_gain_db | 31.71 dB (xtrtol 7, 10 ns steps) | 31.77 dB (trtol 1, 10 ns, the bench before this round) | 0.05 dB (0.10 dB from the bench's setting) | 1.17 dB |
 
-One run of `bash .ci/run` on a clean clone of commit cd515d0 with an empty HOME started at 04:21 and had not finished when this round ended, about 90 minutes later. By then it had passed the 113 pytest tests and `signoff run signoff/fillin_core.toml` (SIGNOFF PASS), and the offset bench's 24 runs on the extracted core had taken 14 to 16 minutes each at typ, 16 minutes at slow and 13 minutes at fast, eight at a time, so 47 minutes for the offset bench alone. Their figures were -4.42 to -0.99 uV at typ, -4.95 to -1.11 uV at slow and -3.22 to -0.41 uV at fast. The buffer (64.6 and 61.8 deg, 1.53 and 1.81 MHz at typ and fast), noise (34.4 and 39.1 nV/rtHz at slow and fast) and pd (4.76 nA, 0.146 mV) runs had read their figures, and the tone, amp, core and loops runs were still going.
+The tone runs with xtrtol=7 took 179,000 and 197,000 time points (held and fill-in) at 10 ns steps, 105,000 and 125,000 at 20 ns and 62,000 and 82,000 at 50 ns; with trtol 1 the held run took 207,000, and the two runs 2425 and 3529 s of CPU. The simulator-floor case reads -123, -132 and -130 dBc at steps of 10, 20 and 50 ns. The core bench's tau_held and kickback, which are not rows, read 38.81 and 0.66 ns at its setting against 38.96 and 0.59 ns at the tighter one.
 
-Every run of the amp, tone, core and loops benches is now over the plan's cap of 10 minutes a run, and signoff's own limit of 30 minutes was raised for them in the configuration (amp, tone and core 90 minutes, loops 60). Counted from these times, the whole configuration takes about 800 CPU minutes, about 100 minutes of wall time on 8 cores, of which the offset bench's 24 runs on the extracted core are about half. The plan's budget of 200 core-minutes and 30 minutes is not met. The attempt to start the offset bench near its settled state is recorded below.
+With the offset and amp benches shortened as described under their own headings, one run of each bench takes, in CPU on this machine with eight to twelve runs side by side:
+
+| Bench | Simulated | Netlist | CPU a run | Runs in signoff run | Before this round |
+|---|---|---|---|---|---|
+| offset | 0.32 ms | extracted | 400 s at slow, twelve runs side by side | 24 | 14 to 16 minutes (0.6 ms) |
+| tone, held and fill-in | 1.5 ms | extracted | 1040 and 1613 s at typ | 3 | 21 to 29 minutes each |
+| amp | 0.7 ms | extracted | 718 s at slow | 3 | 33.8 minutes (1.1 ms) |
+| core | 55 us, four cores | extracted | 617 s at typ | 3 | 28.0 minutes |
+| core_offset | 111 us, one core | extracted | about 190 s at typ | 24 (fillin_core) | 92 s on a quieter machine |
+| loops | operating points and AC | one copy extracted | 288, 513 and 363 s at typ, slow and fast | 3 | no operating point on the drawn core (3.0, 13.5 and 2.8 minutes on the schematic) |
+
+xtrtol left core_offset unchanged (it has bench clocks, no sequencer). The times above add up to about 400 CPU minutes for both configurations, about 50 minutes of wall time on 8 cores if the runs pack well. That is half of the round before, but the plan's budget of 200 core-minutes and 30 minutes is still not met. The offset bench's 24 runs and the tone bench's 6 are the largest shares, and the model of the next issue is to take over the core bench.
 
 ## Open design notes
 
@@ -134,6 +143,8 @@ A 10u/0.5u pair would meet the kickback share with the wiring's 0.03 ns, but the
 
 The amp bench takes the final value as the mean of the five chopping periods before the sense step at 700 us. One run of the same bench with the step at 1000 us and the run to 1.4 ms, at slow on the drawn core (cells of commit 65de9a1, in a scratch work tree), read t_wake_us = 334.25, the same as the bench itself on the same tree (334.25 us). It moved by less than 0.01 us against a tenth of the margin of 16.6 us. The runs took 33.8 and 41.3 minutes.
 
+The amp bench now steps at 450 us and ends at 700 us. Its final value is the settled value of the period means in the 200 us before the step, extrapolated from their geometric decay as in the offset bench, and the gain is read from 150 us after the step. At slow on the extracted core it read t_wake_us = 334.25 again, in 718 s of CPU against 33.8 minutes (`signoff sim signoff/senseamp.toml amp --corner slow`, this round's cells).
+
 ## Saturation margins of the signal path
 
 The first headroom run (the cells before the re-bias) read the least vds - vdsat of the saturated devices as 7.2 mV at typ, 13.6 mV at slow and 2.2 mV at fast, worst at the main amplifier's folding sink xm4. The auxiliary sinks sat 32 to 35 mV over vdsat, and the integrator's xm9 92 mV at slow. The cause was low cascode gate levels over strongly inverted sinks. The auxiliary cascode gate diode is longer (the folding nodes sit at 0.50 V instead of 0.29 V at typ), the main amplifier's sinks and cascodes run near weak inversion below an output gate lifted by a narrower output device, and the nulling resistor is larger to keep the phase margin. The headroom bench then read 149.1 mV at typ, 129.3 mV at slow and 135.9 mV at fast on the schematic (`signoff sim` of the headroom bench, commit 2103e97). On the way, the auxiliary CMFB tail came to 69 mV at fast after its mirror lengthened. A 0.5u/4u tail was 42% high in current at fast, and a wider CMFB pair (8u with xm12 16u, then 6u with 12u) cost aux_cmfb_pm (48.0 and 48.7 deg at fast), so the mirror family is 1.5u/8u (138 mV and 51.3 deg). A shorter auxiliary cascode bias diode (4u) dropped xm9 to -4 mV at slow, and a longer one (16u) stopped the loops bench's operating point at slow, so it is 12u. With the main amplifier's output device at 40u and the old nulling resistor the buffer's phase margin was 52.5 deg at fast, and at 100u/2u 49.8 deg; with 40u/1u and 5.3 kOhm it is 61.8 deg.
@@ -150,6 +161,16 @@ With en low the first-stage output floated near 0.45 V at 105 C and out sat 178.
 
 The benches that hold the circuit at an operating point with the clocks static (buffer, noise, loops) lost their operating points once the core was drawn and its drivers re-sized, at some corners each: "singular matrix: check node xfill.xmux_m1", then failed gmin and source stepping. With the clocks static, the selected channel's dummy load and its centre capacitor hang on switches that are off and have no DC path, and the switch drivers are latches with more than one DC state. Nodesets on the drivers' latch nodes (by the extraction's flat names, xfill.xd1_lt, as well as the schematic's) and rshunt=1e12 let the noise bench converge at every corner (36.8, 34.4 and 39.1 nV/rtHz at typ, slow and fast on the drawn core, the noise deck of commit 717e81e). The buffer bench at slow needed more: its fallback is a transient operating point with the supplies ramped from zero over 20 us (ngspice's optran, 300 us at 10 ns steps), used only where the iterations fail, which gave 65.7 deg and 1.27 MHz, the schematic's figures. A 60 us optran left the bias unsettled (2.05 uA on the main output against 0.72) and failed the bench's bias check. The core offset bench ramps its supplies from zero instead of starting from an operating point, which failed at fast with the supplies up. The loops bench, which now also closes the offset-correction loop through a second copy of the circuit, takes 13.5 minutes at slow against 30 s before, because every operating point goes through slow gmin stepping with the second copy present.
 
+## Loops bench on the drawn core
+
+The loops bench found no operating point once the core was drawn. Run on its own, the copy that closes the offset-correction loop through the extracted core went to NaN ("trouble with node en"), and with the core built from its cells it stopped on a singular matrix at a dummy load's centre. Its switch drivers are latches, and the noise bench's nodesets point them at ch1 and ch2 high, while here every clock is low. The bench now points every driver of both copies at the state of its inputs (the schematic names, which signoff maps onto the extraction) and sets rshunt=1e12, and that copy then converged in 10 s. The operating point with its integrator released still diverged on the dummy loads' centres (vmax warnings on the dummy resistors of both copies), and nodesets on the centres at the settled dummy level fixed it. The last operating-point check also read as passed when a failed operating point had left its vectors undefined, so it is written as a pass condition. The bench then read the figures below (`signoff sim signoff/senseamp.toml loops`, this round's cells and commit 969461a's other decks), in 288, 513 and 363 s of CPU. Its twelve operating points take most of that. noopiter, KLU and itl1=500 did not shorten them.
+
+| Corner | aux_cmfb_pm | int_cmfb_pm | int_pm | aux_loop_pm | f_x |
+|---|---|---|---|---|---|
+| typ | 56.5 deg | 86.2 deg | 86.7 deg | 87.0 deg | 5.37 kHz |
+| slow | 62.3 | 99.2 | 87.0 | 87.8 | 3.30 |
+| fast | 51.3 | 73.2 | 86.3 | 85.6 | 9.49 |
+
 ## Crossings of the specification's ranges
 
 Each block's shortest bench was to run once, outside CI, at the crossings that the ranges allow. Only the runs below were made in this round. The bias's start-up was run at the crossings in the first round and the bias has not changed since. The others stay on the pending list.
@@ -165,4 +186,17 @@ Not run in this round: buffer, loops, startup, core_offset at any crossing, and 
 
 ## Offset bench started near its settled state
 
-The offset bench simulates 600 us from enable in each of its 24 runs. One attempt replaced the sequencer by bench pulse clocks, settled the two static chopper states (ch1 and ch2 both low, both high) each in a 400 us transient from the integrator's reset, and started a 301.5 us chopped run from the mean of the two (`.ic` on the integrator's nodes). At typ sample 6 it read 1.904 uV against 2.052 uV for the bench on the same cells, 0.15 uV apart against a tenth of the stretch margin of about 1.8 uV, in 251 s of CPU against 761 s. At slow it did not settle: the mean of the two static states starts 250 to 760 uV from the settled state, the error falls only to about 0.66 of itself each chopping period (a time constant of about 48 us), and sample 1 read 3.99 uV with its period averages still drifting by 0.4 uV a period at 301 us. Sample 2's reset operating point failed at slow. Settling at slow would take about 450 us, most of the 600 us that the bench simulates, so the bench keeps its start from enable (schematic, scratch runs outside the configuration, on a snapshot of the cells taken while the re-bias was in progress, which is no commit).
+The offset bench simulated 600 us from enable in each of its 24 runs. A first attempt replaced the sequencer by bench pulse clocks, settled the two static chopper states (ch1 and ch2 both low, both high) each in a 400 us transient from the integrator's reset, and started a 301.5 us chopped run from the mean of the two (`.ic` on the integrator's nodes). At typ sample 6 it read 1.904 uV against 2.052 uV for the bench on the same cells, 0.15 uV apart against a tenth of the stretch margin of about 1.8 uV, in 251 s of CPU against 761 s. At slow it did not settle: the mean of the two static states starts 250 to 760 uV from the settled state, the error falls only to about 0.66 of itself each chopping period (a time constant of about 48 us), and sample 1 read 3.99 uV with its period averages still drifting by 0.4 uV a period at 301 us. Sample 2's reset operating point failed at slow. Settling at slow would take about 450 us, most of the 600 us that the bench simulates, so that attempt was dropped (schematic, scratch runs outside the configuration, on a snapshot of the cells taken while the re-bias was in progress, which is no commit).
+
+The same slow decay is what shortens the bench now. Past about 150 us from enable the offset-correction loop is linear and settles with one dominant pole, so each chopping period's mean error is a fixed ratio of the one before (0.63 to 0.67 at slow, 0.49 at typ). The bench runs to 320 us, and the post-processing fits c + A r^k to the eight period means from 160 us on and prints c, the settled value, with the last period mean, the ratio and the fit's rms residual beside it. The old bench's mean over the last 200 us of 600 us still held part of the tail at slow. One run of the new deck extended to 600 us, at slow with all 8 samples on the extracted core (this round's cells, which are those of commit afac0a2), read each sample three ways:
+
+| Sample | Old reading, mean 400 to 600 us | New reading, fit 160 to 320 us | Fit 300 to 600 us | Ratio a period |
+|---|---|---|---|---|
+| 1 | -1.528 uV | -1.561 uV | -1.563 uV | 0.643 |
+| 2 | -2.782 | -2.781 | -2.779 | 0.645 |
+| 3 | -1.363 | -1.742 | -1.728 | 0.669 |
+| 4 | -2.269 | -2.138 | -2.146 | 0.629 |
+| 5 | -2.859 | -3.417 | -3.380 | 0.649 |
+| 6 | timestep too small at 13.2 us | | | |
+
+The new reading agrees with the settled value of the long run within 0.04 uV, and differs from the old reading by at most 0.56 uV (sample 5), which was the old bench's own error, against a tenth of the stretch margin of about 1.7 uV. Windows from 120 us and 100 us read sample 3 0.07 and 0.20 uV off, so the fit starts at 160 us. Sample 6 stopped near the node ref 1.2 us after enable. The pulse train that holds the step to 12.5 ns through the supply ramp ended at 13 us. It now runs to 20 us, and the 320 us bench at slow with 6 samples then read samples 1 to 5 as the long run did (to 0.001 uV) and sample 6 as -5.351 uV, in 400 s of CPU a run with twelve runs side by side (`signoff sim signoff/senseamp.toml offset --corner slow --samples 6`).
