@@ -38,17 +38,17 @@ The sequencer (rtl/sequencer.sv) takes the 200 kHz bench clock, en and hold, and
 
 ## Results
 
-The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Each figure names the netlist it was simulated on (the extracted core or the schematic) and its run. Most figures come from single `signoff sim` runs of the benches, so they do not all come from one commit. Runs named "this round" are on the cells of commit afac0a2 with the bench decks of commit 969461a. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis.
+The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Each figure names the netlist it was simulated on (the extracted core or the schematic) and its run. Most figures come from single `signoff sim` runs of the benches, so they do not all come from one commit. Runs named "this round" are on the cells of commit afac0a2 with the bench decks of commit 969461a. The CI run of commit f0d45d1 (`bash .ci/run` on a clean clone with an empty HOME, 67 minutes on 8 cores) read every row of the whole macro on this page with the figures given here, and the drawn core's own sign-off passed. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis.
 
 | Row | Limit | typ | slow | fast | Netlist and run |
 |---|---|---|---|---|---|
-| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz (function_typ, function_corners) | at least 20 dB | 31.7 dB | 32.2 dB | 32.2 dB | extracted core, this round (typ before the start-up pulse train was lengthened) |
+| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz (function_typ, function_corners) | at least 20 dB | 31.7 dB | 32.2 dB | 32.2 dB | extracted core, this round, and the same in the CI run of commit f0d45d1 |
 | 1 kHz tone, selector held / fill-in | | -46.5 / -78.1 dBc | -44.3 / -76.5 dBc | -48.6 / -80.7 dBc | the same runs |
-| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -4.42 to -0.99 uV | -5.35 to -1.56 uV (seeds 1 to 6) | -3.22 to -0.41 uV | extracted core; slow this round, settled values; typ and fast from the CI run of commit cd515d0, means over 400 to 600 us |
+| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -4.64 to -1.20 uV | -5.35 to -1.55 uV | -3.46 to -0.52 uV | extracted core, settled values, `bash .ci/run` on a clean clone of commit f0d45d1 |
 | core's own input-referred offset over 8 seeds (core_offset) | within 100 uV | -4.1 to -2.0 uV | | | extracted core, `signoff run signoff/fillin_core.toml` on commit 8fa0618, SIGNOFF PASS |
 | unity-gain buffer phase margin (buffer_pm) | at least 55 deg | 64.6 deg | 65.7 deg | 61.8 deg | extracted core: typ at commit d893a8b, slow with the operating-point fallback of commit b30ee58, fast from a variant of the deck with latch nodesets and a shunt |
 | unity-gain frequency (buffer_gbw) | at least 1 MHz | 1.53 MHz | 1.27 MHz | 1.81 MHz | the same runs |
-| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 234 us | 334 us | 154 us | extracted core, this round (slow before the start-up pulse train was lengthened) |
+| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 234 us | 334 us | 154 us | extracted core, this round, and the same in the CI run of commit f0d45d1 |
 | supply current (supply_current) | at most 100 uA at typ | 90.7 uA | | | the same run at typ |
 | power-down current at 105 C (pd_current) | at most 200 nA | 4.8 nA | | | extracted core, commit d893a8b |
 | output in power-down, out - ref (pd_output) | within 10 mV | 0.15 mV | | | the same run |

@@ -77,7 +77,7 @@ With the offset and amp benches shortened as described under their own headings,
 | core_offset | 111 us, one core | extracted | about 190 s at typ | 24 (fillin_core) | 92 s on a quieter machine |
 | loops | operating points and AC | one copy extracted | 288, 513 and 363 s at typ, slow and fast | 3 | no operating point on the drawn core (3.0, 13.5 and 2.8 minutes on the schematic) |
 
-xtrtol left core_offset unchanged (it has bench clocks, no sequencer). The times above add up to about 400 CPU minutes for both configurations, about 50 minutes of wall time on 8 cores if the runs pack well. That is half of the round before, but the plan's budget of 200 core-minutes and 30 minutes is still not met. The offset bench's 24 runs and the tone bench's 6 are the largest shares, and the model of the next issue is to take over the core bench.
+xtrtol left core_offset unchanged (it has bench clocks, no sequencer). One run of `bash .ci/run` on a clean clone of commit f0d45d1 with an empty HOME took 4017 s (67 minutes) of wall time and 481 minutes of CPU on this machine's 8 cores, against about 110 minutes for the round before. Its signoff run of the whole macro took 3667 s, and the drawn core's 225 s. The tone runs took 1164 to 1231 s held and 1754 to 1792 s in fill-in, and they started only after the offset bench's 24 runs, so they set the wall time. That is half of the round before, but the plan's budget of 200 core-minutes and 30 minutes is still not met. The offset bench's 24 runs and the tone bench's 6 are the largest shares, and the model of the next issue is to take over the core bench.
 
 ## Open design notes
 
