@@ -32,5 +32,6 @@ def main():
     value, ratio, rms = settled_value(averages)
     report({"vos_uv": value * 1e6, "vos_last_uv": averages[-1] * 1e6, "vos_ratio": ratio, "vos_fit_rms_uv": rms * 1e6})
 
+
 if __name__ == "__main__":
     run(main)
