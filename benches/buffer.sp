@@ -18,6 +18,11 @@
 .nodeset v(xfill.xds.lt)=0 v(xfill.xds.lb)={vdd} v(xfill.xds.na)=0 v(xfill.xds.nb)={vdd}
 .nodeset v(xfill.xds.fba)=0 v(xfill.xds.fbb)={vdd} v(xfill.xds.da1)={vdd} v(xfill.xds.db1)=0
 
+* the deck has no transient of its own, so the method serves only the transient operating point:
+* trapezoidal steps leave ringing capacitor currents in its last point, which the ammeters below
+* read as bias current (1.9 uA on the main output at slow, where the operating point gives 0.72)
+.option method=gear
+
 vsup vdd 0 {vdd}
 vlog vlogic 0 {vlogic}
 vcm cm 0 {vcm}
@@ -51,8 +56,8 @@ iinj 0 out dc 0 ac 0
 
 .control
 * when plain iteration, gmin and source stepping all fail (the slow corner with the drawn core), the
-* operating point is found by a 300 us transient with the supplies ramped from zero over 20 us
-optran 1 1 1 10n 300u 20u
+* operating point is found by a 60 us transient with the supplies ramped from zero over 20 us
+optran 1 1 1 10n 60u 20u
 set num_threads=1
 
 * the bias must run in the operating point

@@ -61,7 +61,9 @@ vfb fb 0 0.3
 * nodes float in power-down, so they get a path for the operating point
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(ip) v(in) v(ch1) v(inp) v(inn)
-.tran 20n 111u 0 50n
+* steps of at most 40 ns: with 50 ns, fast sample 2 stopped at the selector edge at 77.5 us
+* (timestep too small at inp)
+.tran 20n 111u 0 40n
 
 .control
 run

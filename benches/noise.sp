@@ -11,13 +11,7 @@ vcm cm 0 {vcm}
 .nodeset v(xbias.enh)={vdd} v(xbias.enhb)=0 v(xbiasi.enh)={vdd} v(xbiasi.enhb)=0
 
 * the core's drivers are latches too, pointed at their static states (ch1 and ch2 high, sel low);
-* the drawn core's nets are flat, xfill.xd1_lt where the schematic has xfill.xd1.lt
-.nodeset v(xfill.xd1_lt)={vdd} v(xfill.xd1_lb)=0 v(xfill.xd1_na)={vdd} v(xfill.xd1_nb)=0
-.nodeset v(xfill.xd1_fba)={vdd} v(xfill.xd1_fbb)=0 v(xfill.xd1_da1)=0 v(xfill.xd1_db1)={vdd}
-.nodeset v(xfill.xd2_lt)={vdd} v(xfill.xd2_lb)=0 v(xfill.xd2_na)={vdd} v(xfill.xd2_nb)=0
-.nodeset v(xfill.xd2_fba)={vdd} v(xfill.xd2_fbb)=0 v(xfill.xd2_da1)=0 v(xfill.xd2_db1)={vdd}
-.nodeset v(xfill.xds_lt)=0 v(xfill.xds_lb)={vdd} v(xfill.xds_na)=0 v(xfill.xds_nb)={vdd}
-.nodeset v(xfill.xds_fba)=0 v(xfill.xds_fbb)={vdd} v(xfill.xds_da1)={vdd} v(xfill.xds_db1)=0
+* signoff renames these to the drawn core's flat nets (xfill.xd1_lt) when the deck holds the extraction
 .nodeset v(xfill.xd1.lt)={vdd} v(xfill.xd1.lb)=0 v(xfill.xd1.na)={vdd} v(xfill.xd1.nb)=0
 .nodeset v(xfill.xd1.fba)={vdd} v(xfill.xd1.fbb)=0 v(xfill.xd1.da1)=0 v(xfill.xd1.db1)={vdd}
 .nodeset v(xfill.xd2.lt)={vdd} v(xfill.xd2.lb)=0 v(xfill.xd2.na)={vdd} v(xfill.xd2.nb)=0
@@ -26,8 +20,10 @@ vcm cm 0 {vcm}
 .nodeset v(xfill.xds.fba)=0 v(xfill.xds.fbb)={vdd} v(xfill.xds.da1)={vdd} v(xfill.xds.db1)=0
 
 * with the choppers static, one channel's dummy load and its centre capacitor hang on switches
-* that are off and have no dc path, so every node gets one
-.options rshunt=1e12
+* that are off and have no dc path, so every node gets one. the deck has no transient of its own,
+* so Gear serves only the transient operating point, which stopped with trapezoidal steps
+* (timestep too small) on the schematic core
+.options rshunt=1e12 method=gear
 
 * bias
 ren vlogic en 2k

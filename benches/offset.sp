@@ -8,8 +8,8 @@ rin cm inp 1k
 .options method=gear reltol=1e-3 rshunt=1e12
 .save v(out) v(ref) v(ch1)
 * the offset-correction loop settles with one pole, so the post-processing reads the
-* settled value from the geometric decay of the period means from 160 us on
-.tran 20n 320u 0 100n
+* settled value from the geometric decay of the period means from 110 us on
+.tran 20n 250u 0 100n
 
 .control
 * ngspice cuts trtol to 1 where there are xspice devices (the sequencer); the

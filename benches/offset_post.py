@@ -10,7 +10,7 @@ from measure.script import Parser, report, run, run_folder
 def main():
     parser = Parser(description="Input-referred offset from the offset bench's offset.txt in $SIGNOFF_DIR: the settled value of its means over whole chopping periods, "
                     "extrapolated from their geometric decay, since the offset-correction loop settles with one dominant pole.")
-    parser.add_argument("--from-us", type=float, default=160, help="window start (default 160 us)")
+    parser.add_argument("--from-us", type=float, default=110, help="window start (default 110 us)")
     parser.add_argument("--to-us", type=float, help="window end (default the end of the run)")
     parser.add_argument("--gain", type=float, default=10, help="closed-loop gain that refers out - ref to the input (default 10)")
     parser.add_argument("--file", default="offset.txt", help="data file in $SIGNOFF_DIR (default offset.txt)")

@@ -114,7 +114,7 @@ The first landing was reviewed against its own results, and the plan's layout, m
      - A recorded run with the window 0.5 ms later moved the fill-in gain by 0.14 dB (design failure notes). Rows function_typ and function_corners.
    * - The offset bench simulates a whole wake-up in each of its 24 runs and is the largest share of CI.
      - moderate
-     - A start from the mean of the two static chopper states was not settled at the slow corner by 300 us. The bench instead runs to 320 us and reads the settled value from the geometric decay of the period means from 160 us, which agreed with a 600 us run's settled value within 0.04 uV over the 8 samples at slow. The amp bench reads its final value the same way and steps at 450 us.
+     - A start from the mean of the two static chopper states was not settled at the slow corner by 300 us, and a start from the operating point failed at slow. The bench instead runs to 250 us and reads the settled value from the geometric decay of the period means from 110 us, which agreed with a 600 us run's settled value within 0.27 uV over the 8 samples at slow, against a tenth of the stretch margin of 1.7 uV. The amp bench reads its final value the same way and steps at 450 us.
      - The attempt is recorded in the design failure notes. Rows offset and offset_stretch.
    * - The auxiliary input pair's gate capacitance gives a kickback width of 0.54 to 0.62 ns against its 0.15 ns share, and the listed widths explain only half of the fill-in residual.
      - minor
@@ -135,8 +135,8 @@ The first landing was reviewed against its own results, and the plan's layout, m
    * - One mismatch sample becomes four different cores when a bench differences copies.
      - serious
      - core_offset uses one copy of the core and switches its input within the run with alterparam and reset, which keep the sample.
-     - Row core_offset, 8 samples at each corner, in the configuration of the drawn core.
+     - Row core_offset (8 samples at typ, as the locked row draws them) and the project's row core_offset_corners (the same 8 samples at slow and fast), in the configuration of the drawn core.
    * - The CPU budget does not close once the extracted core and the remaining benches are added.
      - serious
-     - core_offset is one short copy of the core, and the core bench runs 55 us. The offset bench runs 320 us and the amp bench 700 us, and trtol is restored. Each bench's time is measured and recorded, and the budget is still not met (about 400 core-minutes).
+     - core_offset is one short copy of the core, and the core bench runs 55 us. The offset bench runs 250 us and the amp bench 700 us, trtol is restored, and the buffer's transient operating point runs 60 us. The CI run of commit 3ea83a2 took 34.2 minutes and 247 core-minutes, with each tone run at 12.5 to 17.0 minutes, and that of 4e7e85a on the same machine 23.6 minutes and 167 core-minutes; the budget is not met and stays on the pending list.
      - Bench times and CI's wall time in the design failure notes.

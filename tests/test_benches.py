@@ -120,9 +120,9 @@ def test_offset_figures(tmp_path):
 
 def test_offset_settling_tail_is_extrapolated(tmp_path):
     # a tail of 1 mV at the input with a 46 us time constant, as at the slow corner,
-    # is still above 1 uV in the last period before 320 us, and the fit reads the settled -2 uV through it
+    # is still above 1 uV in the last period before 250 us, and the fit reads the settled -2 uV through it
     offset_record(tmp_path / "offset.txt", offset=-2e-6, tail=1e-3)
-    status, figures, _ = bench("offset_post.py", tmp_path, "--to-us", 320)
+    status, figures, _ = bench("offset_post.py", tmp_path, "--to-us", 250)
     assert status == 0
     assert figures["vos_last_uv"] > -1.0
     assert figures["vos_uv"] == pytest.approx(-2.0, abs=0.01)

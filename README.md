@@ -38,29 +38,29 @@ The sequencer (rtl/sequencer.sv) takes the 200 kHz bench clock, en and hold, and
 
 ## Results
 
-The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Each figure names the netlist it was simulated on (the extracted core or the schematic) and its run. Most figures come from single `signoff sim` runs of the benches, so they do not all come from one commit. Runs named "this round" are on the cells of commit afac0a2 with the bench decks of commit 969461a. The CI run of commit f0d45d1 (`bash .ci/run` on a clean clone with an empty HOME, 67 minutes on 8 cores) read every row of the whole macro on this page with the figures given here, and the drawn core's own sign-off passed. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis.
+The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below is from one run: `bash .ci/run` on a clean clone of commit 3ea83a2 (a commit of a try that did not land, with the cells and decks of this page's commit; Design failures and open limits, Bench times) with an empty HOME, which took 34.2 minutes of wall time and 247 minutes of CPU on 8 cores. Its `signoff run signoff/senseamp.toml` ended SIGNOFF OPEN with 23 of 28 rows met and the other five on the pending list, and `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS. The CI run of commit 4e7e85a gave the same figures for every row of the whole macro. The last column says whether the bench's deck held the drawn core's extraction (capacitance only) or the schematic; signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis. The buffer and noise benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
 
-| Row | Limit | typ | slow | fast | Netlist and run |
+| Row | Limit | typ | slow | fast | Netlist |
 |---|---|---|---|---|---|
-| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz (function_typ, function_corners) | at least 20 dB | 31.7 dB | 32.2 dB | 32.2 dB | extracted core, this round, and the same in the CI run of commit f0d45d1 |
-| 1 kHz tone, selector held / fill-in | | -46.5 / -78.1 dBc | -44.3 / -76.5 dBc | -48.6 / -80.7 dBc | the same runs |
-| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -4.64 to -1.20 uV | -5.35 to -1.55 uV | -3.46 to -0.52 uV | extracted core, settled values, `bash .ci/run` on a clean clone of commit f0d45d1 |
-| core's own input-referred offset over 8 seeds (core_offset) | within 100 uV | -4.1 to -2.0 uV | | | extracted core, `signoff run signoff/fillin_core.toml` on commit 8fa0618, SIGNOFF PASS |
-| unity-gain buffer phase margin (buffer_pm) | at least 55 deg | 64.6 deg | 65.7 deg | 61.8 deg | extracted core: typ at commit d893a8b, slow with the operating-point fallback of commit b30ee58, fast from a variant of the deck with latch nodesets and a shunt |
-| unity-gain frequency (buffer_gbw) | at least 1 MHz | 1.53 MHz | 1.27 MHz | 1.81 MHz | the same runs |
-| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 234 us | 334 us | 154 us | extracted core, this round, and the same in the CI run of commit f0d45d1 |
-| supply current (supply_current) | at most 100 uA at typ | 90.7 uA | | | the same run at typ |
-| power-down current at 105 C (pd_current) | at most 200 nA | 4.8 nA | | | extracted core, commit d893a8b |
-| output in power-down, out - ref (pd_output) | within 10 mV | 0.15 mV | | | the same run |
-| input white noise, estimate (noise) | at most 60 nV/rtHz | 36.8 | 34.4 | 39.1 | extracted core, noise deck of commit 717e81e |
-| bias start-up (startup) | at most 50 us | 0.26 us | 0.24 us | 0.31 us | schematic (the bias is not drawn), commit 2103e97 |
-| least vds - vdsat in the signal path (sat_margin) | at least 100 mV | 149.1 mV | 129.3 mV | 135.9 mV | schematic by design (the bench probes devices), commit 2103e97 |
-| selector break-before-make gap (selector_gap, selector_gap_max) | 5 to 20 ns | 13.0 to 14.2 ns | 13.0 to 14.0 ns | 14.1 to 15.7 ns | extracted core, the core bench, this round |
-| selector skew between the channels (selector_skew) | at most 10 ns | 0.69 ns | 2.12 ns | 0.73 ns | the same runs |
-| auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop (aux_cmfb_pm, int_cmfb_pm, int_pm, aux_loop_pm) | at least 45, 45, 55 and 55 deg | 56.5, 86.2, 86.7 and 87.0 deg | 62.3, 99.2, 87.0 and 87.8 deg | 51.3, 73.2, 86.3 and 85.6 deg | the offset-correction loop's copy on the extracted core, the others on the cells; the loops bench this round, with f_x of 5.37, 3.30 and 9.49 kHz |
+| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz (function_typ, function_corners) | at least 20 dB | 31.7 dB | 32.2 dB | 32.2 dB | extracted core |
+| 1 kHz tone, selector held / fill-in | | -46.5 / -78.1 dBc | -44.3 / -76.5 dBc | -48.6 / -80.7 dBc | extracted core |
+| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -4.64 to -1.21 uV | -5.39 to -1.53 uV | -3.46 to -0.52 uV | extracted core |
+| core's own input-referred offset over 8 seeds (core_offset at typ, core_offset_corners at slow and fast, in the drawn core's sign-off) | within 100 uV | -4.12 to -1.99 uV | -3.45 to -1.21 uV | -4.85 to -2.66 uV | extracted core |
+| unity-gain buffer phase margin (buffer_pm) | at least 55 deg | 64.6 deg | 65.7 deg | 61.8 deg | extracted core |
+| unity-gain frequency (buffer_gbw) | at least 1 MHz | 1.53 MHz | 1.27 MHz | 1.81 MHz | extracted core |
+| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 234 us | 334 us | 154 us | extracted core |
+| supply current (supply_current) | at most 100 uA at typ | 90.7 uA | | | extracted core |
+| power-down current at 105 C (pd_current) | at most 200 nA | 4.8 nA | | | extracted core |
+| output in power-down, out - ref (pd_output) | within 10 mV | 0.15 mV | | | extracted core |
+| input white noise, estimate (noise) | at most 60 nV/rtHz | 36.8 | 34.4 | 39.1 | extracted core |
+| bias start-up (startup) | at most 50 us | 0.26 us | 0.24 us | 0.31 us | schematic (the bias is not drawn) |
+| least vds - vdsat in the signal path (sat_margin) | at least 100 mV | 149.1 mV | 129.3 mV | 135.9 mV | schematic by design (the bench probes devices) |
+| selector break-before-make gap (selector_gap, selector_gap_max) | 5 to 20 ns | 13.0 to 14.2 ns | 13.0 to 14.0 ns | 14.1 to 15.7 ns | extracted core, the core bench |
+| selector skew between the channels (selector_skew) | at most 10 ns | 0.69 ns | 2.12 ns | 0.73 ns | extracted core |
+| auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop (aux_cmfb_pm, int_cmfb_pm, int_pm, aux_loop_pm) | at least 45, 45, 55 and 55 deg | 56.5, 86.2, 86.7 and 87.0 deg | 62.3, 99.2, 87.0 and 87.8 deg | 51.3, 73.2, 86.3 and 85.6 deg | the offset-correction loop's copy on the extracted core, the others on the cells; f_x of 5.37, 3.30 and 9.49 kHz |
 | sequencer bench and reset test (seq_bench, seq_reset) | 0 | 0 failures, 0 unknown outputs | | | RTL |
 
-The core bench on the extracted core this round gave tau_held of 38.8, 41.6 and 36.5 ns, a selector-edge width of 0.36, 0.46 and 0.33 ns and an input kickback of 0.66, 0.69 and 0.68 ns at typ, slow and fast. The whole-circuit tone, amp and core benches at every corner run in CI on the extracted core. Open items are in signoff/pending.
+The core bench in the same run gave tau_held of 38.8, 41.6 and 36.5 ns and an input kickback of 0.66, 0.69 and 0.68 ns at typ, slow and fast. The whole-circuit tone, amp and core benches at every corner run in CI on the extracted core. Outside CI, each block's shortest bench was run once at the four crossings of the specification's ranges (slow and hot, fast and hot at 3.0 V, and ss or ff devices with the other passives), and every one met its limits; the table of those runs is in Design failures and open limits, Crossings of the specification's ranges. Open items are in signoff/pending.
 
 ## Layout
 

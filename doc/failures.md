@@ -79,6 +79,44 @@ With the offset and amp benches shortened as described under their own headings,
 
 xtrtol left core_offset unchanged (it has bench clocks, no sequencer). One run of `bash .ci/run` on a clean clone of commit f0d45d1 with an empty HOME took 4017 s (67 minutes) of wall time and 481 minutes of CPU on this machine's 8 cores, against about 110 minutes for the round before. Its signoff run of the whole macro took 3667 s, and the drawn core's 225 s. The tone runs took 1164 to 1231 s held and 1754 to 1792 s in fill-in, and they started only after the offset bench's 24 runs, so they set the wall time. That is half of the round before, but the plan's budget of 200 core-minutes and 30 minutes is still not met. The offset bench's 24 runs and the tone bench's 6 are the largest shares, and the model of the next issue is to take over the core bench.
 
+Commits 4e7e85a, e5271ea and 3ea83a2, named below and in the pages that cite this section, were made by a try of this round whose machine was shut down before its work landed, so they are not in the history; their changes land together in the commit that adds this paragraph, with this page's notes on them. 3ea83a2 held the cells and bench decks of that commit (the noise deck's two option lines were joined in one afterwards, with the same options), and the runs named by these hashes were made on them. A last CI run of that try, on the sources of the commit that adds this paragraph but for this paragraph, was green in 1647 s of wall time and 195 minutes of CPU: the drawn core's sign-off passed with the same core offsets, and the whole macro's ended SIGNOFF OPEN with the same 23 of 28 rows met.
+
+One run of `bash .ci/run` on a clean clone of commit 3ea83a2 with an empty HOME took 2052 s (34.2 minutes) of wall time and 247 minutes of CPU (user and system, from `/usr/bin/time` around the whole run) on the 8 cores of the machine of this round. The drawn core's sign-off ran first and took about 400 s, 388 s of it the 24 runs of core_offset and core_offset_corners; the whole macro's rows then took 1571 s. Each run below is timed from its command line to the end of its log in the run folders of that CI run, with eight runs side by side; every ngspice run is single-threaded, so these are close to its CPU:
+
+| Bench | Simulated | Netlist | Runs | Each run | All runs |
+|---|---|---|---|---|---|
+| tone, held and fill-in side by side | 1.5 ms each | extracted | 3 of two | held 747 to 770 s, fill-in 996 to 1019 s | 88.1 min |
+| offset | 0.25 ms | extracted | 24 | 149 to 199 s | 67.7 min |
+| core_offset and core_offset_corners (fillin_core) | 111 us, one core | extracted | 24 | 102 to 146 s | 49.7 min |
+| amp | 0.7 ms | extracted | 3 | 499 to 536 s | 25.9 min |
+| core | 55 us, four cores | extracted | 3 | 390 to 490 s | 21.4 min |
+| loops | operating points and AC | one copy extracted | 3 | 285 to 434 s | 17.0 min |
+| noise | operating point and .noise | extracted | 3 | 35 to 329 s (typ goes through the transient operating point) | 6.9 min |
+| buffer | operating point and AC | extracted | 3 | 16 to 186 s (slow goes through the transient operating point) | 3.7 min |
+| startup, headroom, pd, seq_tb | | schematic or RTL | 10 | 20 s or less | 1.3 min |
+
+The runs add up to about 282 minutes against 247 minutes of CPU, since eight runs side by side share the machine's memory and caches. The CI run of commit 4e7e85a, an hour earlier on the same machine, held the same decks except core_offset_corners and core_offset's step limit, gave the same figures, and took 1416 s of wall time and 167 minutes of CPU: each of its runs was 1.2 to 1.6 times shorter (tone held 604 to 620 s, fill-in 840 to 865 s, offset 112 to 122 s, amp 424 to 441 s), so the same machine varies by that much from run to run. Both machines of this round's runs were faster than that of the round before, whose CI run of 9d12f4a took 3519 s (tone held about 1410 s and amp about 1020 s on the same decks). Against the plan's budget (Verification: about 200 core-minutes and 30 minutes of wall time on 8 cores, no single run over 10 minutes), the run of 3ea83a2 misses all three: 247 core-minutes, 34.2 minutes, and each tone run 12.5 to 17.0 minutes (amp 8.9 minutes, the longest of the rest). On a machine of the same kind 2 to 4 times slower, as the plan warns of, the same run would take about 70 to 140 minutes of wall time, the upper end past the 120 minutes at which a CI run does not land. The plan's own reduction, the model bench taking over the core bench's figures, comes with the model. The budget stays on the pending list.
+
+### Where the time goes
+
+A profile of the offset deck at typ on the extracted core (perf, 25 us of the run) put about 60% of the CPU in the PSP model's evaluation and its maths library calls, and 3% in the matrix solution. The extraction holds 371 PSP devices and 1,110 capacitors against 295 and 28 with the schematic core, since the wide devices are drawn as fingers. The same deck without the extracted capacitors took the same time, so the cost is the devices. One time point takes 2.6 to 3.2 Newton iterations of 3.7 to 4.5 ms each. Every edge of the 200 kHz clock moves one driver of the core, and the drivers' switching and the settling behind it take about 85 time points over 130 ns, so 8 edges a chopping period give about 680 of its 900 points, the step limit most of the rest. The pulse train of the start-up takes 7,200 points in the first 20 us. Tolerances, the step limit and the start-up were tried against these counts this round, each on the bench's own deck from the CI run of 9d12f4a, run outside signoff with the kit's .spiceinit:
+
+| Change | Run | Figures | CPU | Outcome |
+|---|---|---|---|---|
+| xtrtol 25 in place of 7 | offset, typ sample 1 | stopped at 31.3 us, timestep too small at node ref | | rejected |
+| chgtol 1e-13 | offset, typ sample 1 | stopped at 31.3 us, timestep too small at node ref | | rejected |
+| both, with itl4 100, or with 10 pF on ref | offset, typ sample 1 | stopped at 31.3 and 41.3 us at node ref | | rejected |
+| xtrtol 25 with ref held by the source without its 100 ohm | offset, typ sample 1, and slow sample 6 | typ ran past 60 us, slow stopped at 5.7 us in the supply ramp | | rejected |
+| ref held by the source, no pulse train, xtrtol 7 or 25 | offset, typ sample 1 and slow sample 6 | stopped at 2.7 to 3.8 us in the supply ramp at node en | | rejected |
+| the gain network's rppd as ideal resistors, xtrtol 25 (to find the cause only) | offset, typ sample 1 | stopped at 26.3 us at node ref | | not the resistor model |
+| start-up pulse train at 25 ns in place of 12.5 ns | offset, typ sample 1, 320 us | vos_uv -1.80231 uV, as the bench | 321 s against 343 s | not taken: 7% against the risk at slow sample 6, which stopped with a shorter train |
+| step limit 200 ns in place of 100 ns | offset, typ sample 1, 320 us | -1.81238 uV (0.01 uV moved) | 333 s | not taken: 3% |
+| step limit 200 ns in place of 50 ns | tone, typ (`signoff sim` on a scratch configuration with that deck) | fillin_gain_db 24.64 dB against 31.67, tone_fillin_dbc -71.36 against -78.15 | 859 and 1459 s | rejected: the fill-in tone depends on the step above 50 ns |
+| the macro biased and enabled from the operating point, integrator in reset, sequencer started at 12 us, no ramp and no pulse train, nodesets on the latches | offset, 250 us, typ sample 1, then `signoff sim signoff/senseamp.toml offset --corner slow` | typ -1.800 uV against -1.802; at slow sample 5's operating point failed (gmin and source stepping, then the transient operating point at node ref), samples 1 and 8 moved by 0.30 and 0.37 uV | 210 s at typ, against 343 s for the bench's 320 us from power-up | rejected: the operating point fails at slow |
+| fit window 110 to 250 us in place of 160 to 320 us | the records of the CI run of 9d12f4a and of the 600 us runs at slow, fitted again | at most 0.23 uV from the CI reading (slow sample 5), and 0.27 uV from the 600 us run's settled value, against a tenth of the stretch margin of 1.7 uV | 22% less simulated time | taken |
+
+Node ref is held by the bench's 100 ohm reference and returns the gain network. Every failure above was reported there or at en, both nodes behind a resistor from a source, while the loosened runs took longer steps through the drivers' edges. The start-up of the three power-up benches stopped at the same node before the pulse train was added.
+
 ## Open design notes
 
 These were found on the way and are not limits of the specification. They stay open for the polishing of the blocks.
@@ -159,7 +197,7 @@ With en low the first-stage output floated near 0.45 V at 105 C and out sat 178.
 
 ## Operating points with the choppers static
 
-The benches that hold the circuit at an operating point with the clocks static (buffer, noise, loops) lost their operating points once the core was drawn and its drivers re-sized, at some corners each: "singular matrix: check node xfill.xmux_m1", then failed gmin and source stepping. With the clocks static, the selected channel's dummy load and its centre capacitor hang on switches that are off and have no DC path, and the switch drivers are latches with more than one DC state. Nodesets on the drivers' latch nodes (by the extraction's flat names, xfill.xd1_lt, as well as the schematic's) and rshunt=1e12 let the noise bench converge at every corner (36.8, 34.4 and 39.1 nV/rtHz at typ, slow and fast on the drawn core, the noise deck of commit 717e81e). The buffer bench at slow needed more: its fallback is a transient operating point with the supplies ramped from zero over 20 us (ngspice's optran, 300 us at 10 ns steps), used only where the iterations fail, which gave 65.7 deg and 1.27 MHz, the schematic's figures. A 60 us optran left the bias unsettled (2.05 uA on the main output against 0.72) and failed the bench's bias check. The core offset bench ramps its supplies from zero instead of starting from an operating point, which failed at fast with the supplies up. The loops bench, which now also closes the offset-correction loop through a second copy of the circuit, takes 13.5 minutes at slow against 30 s before, because every operating point goes through slow gmin stepping with the second copy present.
+The benches that hold the circuit at an operating point with the clocks static (buffer, noise, loops) lost their operating points once the core was drawn and its drivers re-sized, at some corners each: "singular matrix: check node xfill.xmux_m1", then failed gmin and source stepping. With the clocks static, the selected channel's dummy load and its centre capacitor hang on switches that are off and have no DC path, and the switch drivers are latches with more than one DC state. Nodesets on the drivers' latch nodes (by the extraction's flat names, xfill.xd1_lt, as well as the schematic's) and rshunt=1e12 let the noise bench converge at every corner (36.8, 34.4 and 39.1 nV/rtHz at typ, slow and fast on the drawn core, the noise deck of commit 717e81e). The buffer bench at slow needed more: its fallback is a transient operating point with the supplies ramped from zero over 20 us (ngspice's optran, 300 us at 10 ns steps), used only where the iterations fail, which gave 65.7 deg and 1.27 MHz, the schematic's figures. A 60 us optran seemed to leave the bias unsettled (2.05 uA on the main output against 0.72) and failed the bench's bias check; that reading was later found to be the ringing of trapezoidal steps in the ammeters, not the bias (Crossings of the specification's ranges), and the bench now runs 60 us with Gear. The core offset bench ramps its supplies from zero instead of starting from an operating point, which failed at fast with the supplies up. The loops bench, which now also closes the offset-correction loop through a second copy of the circuit, takes 13.5 minutes at slow against 30 s before, because every operating point goes through slow gmin stepping with the second copy present.
 
 ## Loops bench on the drawn core
 
@@ -173,16 +211,64 @@ The loops bench found no operating point once the core was drawn. Run on its own
 
 ## Crossings of the specification's ranges
 
-Each block's shortest bench was to run once, outside CI, at the crossings that the ranges allow. Only the runs below were made in this round. The bias's start-up was run at the crossings in the first round and the bias has not changed since. The others stay on the pending list.
+Each block's shortest bench was run once, outside CI, at the four crossings that the ranges allow. The two hot crossings that keep a corner's passives were run at the slow or fast corner with `--at`. The other two need corners that the locked limits do not hold, so they were run on scratch copies of the configurations in build/scratch/x/ (not committed), whose limits carry two more corners, ss_bcs (ss, 3.0 V, -40 C, bcs passives) and ff_wcs (ff, 3.6 V, 105 C, wcs passives), each with the vlogic and vcm of its device corner. core_offset ran once at each crossing without mismatch (`--samples 0`) and is read against the specification's offset limit of 100 uV either way. The runs on commit d6a37d6 were made in a worktree of that commit with `-j 1` and a separate `--out` folder each, and the time given is the CPU time of the whole command, extraction included.
 
 | Crossing | Bench | Figure | Run |
 |---|---|---|---|
+| ss, 3.0 V, 105 C, wcs passives | buffer | pm_deg 67.27, gbw_mhz 1.266, met | `signoff sim signoff/senseamp.toml buffer --corner slow --at temp=105`, commit d6a37d6, extracted core, 34 s |
+| ss, 3.0 V, 105 C, wcs passives | loops | aux_cmfb_pm 60.7 deg, int_cmfb_pm 97.5, int_pm 87.0, aux_loop_pm 86.9, f_x 4.53 kHz, met | `signoff sim signoff/senseamp.toml loops --corner slow --at temp=105`, commit d6a37d6, one copy extracted, 356 s |
+| ss, 3.0 V, 105 C, wcs passives | startup | t_on_us 0.358, met | `signoff sim signoff/senseamp.toml startup --corner slow --at temp=105`, commit d6a37d6, bias alone, 17 s |
+| ss, 3.0 V, 105 C, wcs passives | core_offset | vos_uv -2.09 without mismatch, met | `signoff sim signoff/fillin_core.toml core_offset --samples 0 --corner slow --at temp=105`, commit d6a37d6, extracted core, 227 s |
 | ss, 3.0 V, 105 C, wcs passives | noise | vn_nv 45.8 nV/rtHz (auxiliary 41.9), met | schematic, commit 2103e97 |
 | ss, 3.0 V, 105 C, wcs passives | headroom | sat_margin_mv 162.1, met | schematic, commit 4ad9c73 |
+| ff, 3.0 V, 105 C, bcs passives | buffer | pm_deg 61.68, gbw_mhz 1.776, met | `signoff sim signoff/senseamp.toml buffer --corner fast --at vdd=3.0 --at temp=105`, commit d6a37d6, extracted core, 32 s |
+| ff, 3.0 V, 105 C, bcs passives | loops | aux_cmfb_pm 52.3 deg, int_cmfb_pm 74.7, int_pm 86.3, aux_loop_pm 85.7, f_x 9.31 kHz, met | `signoff sim signoff/senseamp.toml loops --corner fast --at vdd=3.0 --at temp=105`, commit d6a37d6, one copy extracted, 355 s |
+| ff, 3.0 V, 105 C, bcs passives | startup | t_on_us 0.277, met | `signoff sim signoff/senseamp.toml startup --corner fast --at vdd=3.0 --at temp=105`, commit d6a37d6, bias alone, 20 s |
+| ff, 3.0 V, 105 C, bcs passives | core_offset | vos_uv -2.63 without mismatch, met | `signoff sim signoff/fillin_core.toml core_offset --samples 0 --corner fast --at vdd=3.0 --at temp=105`, commit d6a37d6, extracted core, 220 s |
+| ff, 3.0 V, 105 C, bcs passives | noise | vn_nv 39.8 nV/rtHz (auxiliary 36.9), met | `signoff sim signoff/senseamp.toml noise --corner fast --at vdd=3.0 --at temp=105`, commit d6a37d6, extracted core, 59 s |
 | ff, 3.0 V, 105 C, bcs passives | headroom | sat_margin_mv 131.4, met | schematic, commit 4ad9c73 |
+| ss, 3.0 V, -40 C, bcs passives | buffer | no figure, stopped by the bench's bias check | `signoff sim build/scratch/x/senseamp.toml buffer --corner ss_bcs`, commit d6a37d6, extracted core, 432 s |
+| ss, 3.0 V, -40 C, bcs passives | buffer | pm_deg 59.61, gbw_mhz 1.705, bias 0.888 uA on every output, met | the same command with the bench's transient operating point on Gear integration (below), on a scratch configuration of the same form, on d6a37d6 with that change, extracted core, about 7.5 min of wall time with four runs side by side |
+| ss, 3.0 V, -40 C, bcs passives | loops | aux_cmfb_pm 55.9 deg, int_cmfb_pm 80.8, int_pm 86.2, aux_loop_pm 86.8, f_x 6.70 kHz, met | `signoff sim build/scratch/x/senseamp.toml loops --corner ss_bcs`, commit d6a37d6, one copy extracted, 489 s |
+| ss, 3.0 V, -40 C, bcs passives | startup | t_on_us 0.160, met | `signoff sim build/scratch/x/senseamp.toml startup --corner ss_bcs`, commit d6a37d6, bias alone, 21 s |
+| ss, 3.0 V, -40 C, bcs passives | core_offset | vos_uv -2.39 without mismatch, met | `signoff sim build/scratch/x/fillin_core.toml core_offset --samples 0 --corner ss_bcs`, commit d6a37d6, extracted core, 251 s |
+| ss, 3.0 V, -40 C, bcs passives | noise | vn_nv 31.8 nV/rtHz (auxiliary 29.5), met | `signoff sim build/scratch/x/senseamp.toml noise --corner ss_bcs`, commit d6a37d6, extracted core, 68 s |
+| ss, 3.0 V, -40 C, bcs passives | headroom | sat_margin_mv 143.8, met | `signoff sim build/scratch/x/senseamp.toml headroom --corner ss_bcs`, commit d6a37d6, schematic, 16 s |
+| ff, 3.6 V, 105 C, wcs passives | buffer | pm_deg 68.06, gbw_mhz 1.349, met | `signoff sim build/scratch/x/senseamp.toml buffer --corner ff_wcs`, commit d6a37d6, extracted core, 36 s |
+| ff, 3.6 V, 105 C, wcs passives | loops | aux_cmfb_pm 57.9 deg, int_cmfb_pm 92.4, int_pm 87.1, aux_loop_pm 86.9, f_x 4.73 kHz, met | `signoff sim build/scratch/x/senseamp.toml loops --corner ff_wcs`, commit d6a37d6, one copy extracted, 454 s |
+| ff, 3.6 V, 105 C, wcs passives | startup | t_on_us 0.428, met | `signoff sim build/scratch/x/senseamp.toml startup --corner ff_wcs`, commit d6a37d6, bias alone, 17 s |
+| ff, 3.6 V, 105 C, wcs passives | core_offset | vos_uv -4.02 without mismatch, met | `signoff sim build/scratch/x/fillin_core.toml core_offset --samples 0 --corner ff_wcs`, commit d6a37d6, extracted core, 218 s |
+| ff, 3.6 V, 105 C, wcs passives | noise | vn_nv 42.4 nV/rtHz (auxiliary 38.5), met | `signoff sim build/scratch/x/senseamp.toml noise --corner ff_wcs`, commit d6a37d6, extracted core, 64 s |
+| ff, 3.6 V, 105 C, wcs passives | headroom | sat_margin_mv 151.2, met | `signoff sim build/scratch/x/senseamp.toml headroom --corner ff_wcs`, commit d6a37d6, schematic, 12 s |
 | ff, 3.6 V, 105 C, bcs passives | pd | idd_na 12.1, pd_out_mv 0.222, met | schematic, commit 2103e97 |
 
-Not run in this round: buffer, loops, startup, core_offset at any crossing, and ss with bcs passives or ff with wcs passives for any bench.
+Every run met its limits except one at first. The buffer bench gave no figure at ss, 3.0 V, -40 C with bcs passives. Its plain operating point failed (a singular matrix at the bias resistors xr2 and xr3, then gmin and source stepping), and the bench's 300 us transient operating point ended with 2.10 uA on the bias's main output and 1.05 to 1.13 uA on the others, so the bench's bias check stopped the run. The startup bench reads 0.888 uA on every output at that crossing. One run of the same deck outside signoff with a 1.2 ms transient operating point (1594 s of CPU) still read 1.33 uA on the main output and 0.95 to 1.01 uA on the others, with the start-up node discharged, and a loop gain of 1.4e-8 at 10 Hz, so the amplifier was not at a working operating point there either. No cell or limit was changed.
+
+The cause was the reading, not the circuit. Printing every node and branch after the 300 us transient operating point at slow, in a copy of the bench's deck run outside signoff, gave node voltages that a plain operating point started from them as nodesets reproduced within 0.1 mV in 0.9 s of CPU, except the floating nodes of the deselected channel's dummy load, while the branch currents differed: 1.92 uA on the main output and 0.87 to 0.94 uA on the others against 0.715 uA on every output, 11 uA through the loop-breaking source against nothing, and 178 uA from the supply against 64 uA. Trapezoidal integration leaves a ringing capacitor current in each step that does not decay, and the transient operating point hands its last step to the ammeters. The same copy with `.option method=gear` read 0.7152 uA on every output and 64.08 uA from the supply. The buffer deck has no transient of its own, so the method serves only its transient operating point; it now sets Gear. At slow the bench then reads 0.715 uA on every output and the same pm_deg 65.744 and gbw_mhz 1.2709 as before (`signoff sim signoff/senseamp.toml buffer --corner slow`), since the ac analyses' own operating points had the right node voltages; the CI figures at slow were right, and only the bias check had read them through the ringing. At ss, 3.0 V, -40 C with bcs passives the bias check now reads 0.888 uA on every output, as the startup bench does, and the bench is met (row above). The earlier 1.2 ms run's loop gain of 1.4e-8 was not looked into further.
+
+The 300 us had been chosen because a 60 us transient operating point failed the bias check at slow (see Operating points with the choppers static), which was the same ringing. With Gear, a 60 us transient operating point read the same figures to the last printed digit at slow (65.744 deg, 1.2709 MHz, 0.715 uA) and at ss, 3.0 V, -40 C with bcs passives (59.608 deg, 1.7047 MHz, 0.888 uA), in 120 and 126 s of wall time against 441 s with 300 us (`signoff sim` on a scratch configuration holding the 60 us deck, on d6a37d6 with these changes), so the bench now runs 60 us. typ and fast need no transient operating point and read 64.595 deg and 1.5267 MHz, and 61.835 deg and 1.8057 MHz, as before.
+
+The noise bench had the other half of this. Under `signoff sim --schematic` it first stopped on its nodesets by the extraction's flat names (xfill.xd1_lt), which signoff writes itself from the schematic's names when the deck holds the extraction, so those lines were taken out. Its 60 us transient operating point then stopped at typ on the schematic core with "timestep too small" and NaN on every node from en on. With Gear it ran: vn_nv 37.44 nV/rtHz at typ on the schematic core against 36.82 on the extraction. On the extraction the deck with Gear reads 36.822, 34.446 and 39.123 nV/rtHz at typ, slow and fast, against 36.828 with trapezoidal steps at typ (`signoff sim signoff/senseamp.toml noise --corner CORNER`, and `--schematic` at typ, on d6a37d6 with these changes).
+
+The rows from older commits were not run again. The whole-circuit transient benches (amp, offset, tone and core) were not run at any crossing, and pd only at ff, 3.6 V, 105 C.
+
+## Core offset drawn at the typical corner only
+
+The locked row core_offset gives 8 samples and no corners, and signoff draws a row's samples at the typical corner unless the row lists its corners, so every CI run of the drawn core's sign-off so far read the core's offset at typ alone (8 values from -4.12 to -1.99 uV in the CI run of 4e7e85a), where the plan holds it at every corner with 8 samples. The locked file is a copy and is not changed. A row of the project's own, core_offset_corners, runs the same bench and limits at slow and fast with the same 8 samples. At slow it read 8 values from -3.449 to -1.211 uV, met, in about 100 s a run with the eight side by side (`signoff sim signoff/fillin_core.toml core_offset --corner slow`, commit 4e7e85a with that row).
+
+At fast, sample 2 stopped at 77.5 us, on a selector edge, with "timestep too small" at inp; the CI run of e5271ea failed on it. That run's deck, copied out of its run folder and run alone with the kit's .spiceinit, finished with each of these changes, and was read by the bench's own script:
+
+| Change | vos_uv, fast sample 2 | CPU |
+|---|---|---|
+| step limit 50 ns (the bench before) | stopped at 77.5 us | 77 s to there |
+| step limit 40 ns | -2.663 uV | 109 s |
+| step limit 20 ns | -2.668 uV | 115 s |
+| trapezoidal integration in place of Gear | -2.664 uV | 85 s |
+| reltol 1e-5 in place of 1e-4 (ten times tighter) | -2.627 uV | 181 s |
+| abstol 1e-14 and chgtol 1e-16 | -2.615 uV | 211 s |
+| 100 fF on inp (not taken: it changes the circuit's kickback) | -3.008 uV | 109 s |
+
+The bench now limits its steps to 40 ns. With it, `signoff sim signoff/fillin_core.toml core_offset --corner CORNER` read all 24 runs: typ -4.118 to -1.995 uV, slow -3.448 to -1.210 uV and fast -4.854 to -2.663 uV, every one met, against -4.1185 to -1.9944 and -3.449 to -1.211 uV with 50 ns at typ and slow (at most 0.001 uV moved). The ten times tighter run of fast sample 2 moved by 0.04 uV, against a tenth of the margin of 100 uV.
 
 ## Offset bench started near its settled state
 
@@ -200,3 +286,5 @@ The same slow decay is what shortens the bench now. Past about 150 us from enabl
 | 6 | timestep too small at 13.2 us | | | |
 
 The new reading agrees with the settled value of the long run within 0.04 uV, and differs from the old reading by at most 0.56 uV (sample 5), which was the old bench's own error, against a tenth of the stretch margin of about 1.7 uV. Windows from 120 us and 100 us read sample 3 0.07 and 0.20 uV off, so the fit starts at 160 us. Sample 6 stopped near the node ref 1.2 us after enable. The pulse train that holds the step to 12.5 ns through the supply ramp ended at 13 us. It now runs to 20 us, and the 320 us bench at slow with 6 samples then read samples 1 to 5 as the long run did (to 0.001 uV) and sample 6 as -5.351 uV, in 400 s of CPU a run with twelve runs side by side (`signoff sim signoff/senseamp.toml offset --corner slow --samples 6`).
+
+The fit window was then moved to 110 to 250 us, and the bench ends at 250 us, since the period means are geometric from about 100 us on at every corner (ratio 0.49 at typ, 0.27 at fast, 0.63 to 0.65 at slow). The same records fitted over the new window read every sample of the 600 us run at slow within 0.27 uV of its settled value (sample 5, -3.650 against -3.380 uV, next sample 3 at 0.09 uV), and every sample of the CI run of 9d12f4a at all three corners within 0.23 uV of that run's reading, against a tenth of the stretch margin of about 1.7 uV. The new bench's figures are in the CI run listed under Bench times.
