@@ -138,5 +138,5 @@ The first landing was reviewed against its own results, and the plan's layout, m
      - Row core_offset (8 samples at typ, as the locked row draws them) and the project's row core_offset_corners (the same 8 samples at slow and fast), in the configuration of the drawn core.
    * - The CPU budget does not close once the extracted core and the remaining benches are added.
      - serious
-     - core_offset is one short copy of the core, and the core bench runs 55 us. The offset bench runs 250 us and the amp bench 700 us, trtol is restored, and the buffer's transient operating point runs 60 us. The CI run of commit 3ea83a2 took 34.2 minutes and 247 core-minutes, with each tone run at 12.5 to 17.0 minutes, and that of 4e7e85a on the same machine 23.6 minutes and 167 core-minutes; the budget is not met and stays on the pending list.
+     - core_offset is one short copy of the core, and the core bench runs 55 us. The offset bench runs 250 us and the amp bench 700 us, trtol is restored, and the buffer's transient operating point runs 60 us. The CI run of commit 7ce6580 took 30.2 minutes and 217 core-minutes, with each tone run at 10.9 to 15.7 minutes, and the CI runs of this round have taken 23.6 to 34.2 minutes and 167 to 247 core-minutes; the budget is not met and stays on the pending list.
      - Bench times and CI's wall time in the design failure notes.

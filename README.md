@@ -38,7 +38,7 @@ The sequencer (rtl/sequencer.sv) takes the 200 kHz bench clock, en and hold, and
 
 ## Results
 
-The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below is from one run: `bash .ci/run` on a clean clone of commit 3ea83a2 (a commit of a try that did not land, with the cells and decks of this page's commit; Design failures and open limits, Bench times) with an empty HOME, which took 34.2 minutes of wall time and 247 minutes of CPU on 8 cores. Its `signoff run signoff/senseamp.toml` ended SIGNOFF OPEN with 23 of 28 rows met and the other five on the pending list, and `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS. The CI run of commit 4e7e85a gave the same figures for every row of the whole macro. The last column says whether the bench's deck held the drawn core's extraction (capacitance only) or the schematic; signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis. The buffer and noise benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
+The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below is from one run: `bash .ci/run` on a clean clone of commit 7ce6580 with an empty HOME, which took 30.2 minutes of wall time and 217 minutes of CPU on 8 cores. Its `signoff run signoff/senseamp.toml` ended SIGNOFF OPEN with 23 of 28 rows met and the other five on the pending list, and `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS. The CI run of commit 3ea83a2, a commit of an earlier try with the same cells and decks that did not land (Design failures and open limits, Bench times), gave the same figures. The last column says whether the bench's deck held the drawn core's extraction (capacitance only) or the schematic; signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis. The buffer and noise benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
 
 | Row | Limit | typ | slow | fast | Netlist |
 |---|---|---|---|---|---|

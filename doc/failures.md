@@ -97,6 +97,8 @@ One run of `bash .ci/run` on a clean clone of commit 3ea83a2 with an empty HOME 
 
 The runs add up to about 282 minutes against 247 minutes of CPU, since eight runs side by side share the machine's memory and caches. The CI run of commit 4e7e85a, an hour earlier on the same machine, held the same decks except core_offset_corners and core_offset's step limit, gave the same figures, and took 1416 s of wall time and 167 minutes of CPU: each of its runs was 1.2 to 1.6 times shorter (tone held 604 to 620 s, fill-in 840 to 865 s, offset 112 to 122 s, amp 424 to 441 s), so the same machine varies by that much from run to run. Both machines of this round's runs were faster than that of the round before, whose CI run of 9d12f4a took 3519 s (tone held about 1410 s and amp about 1020 s on the same decks). Against the plan's budget (Verification: about 200 core-minutes and 30 minutes of wall time on 8 cores, no single run over 10 minutes), the run of 3ea83a2 misses all three: 247 core-minutes, 34.2 minutes, and each tone run 12.5 to 17.0 minutes (amp 8.9 minutes, the longest of the rest). On a machine of the same kind 2 to 4 times slower, as the plan warns of, the same run would take about 70 to 140 minutes of wall time, the upper end past the 120 minutes at which a CI run does not land. The plan's own reduction, the model bench taking over the core bench's figures, comes with the model. The budget stays on the pending list.
 
+The CI run of commit 7ce6580, which holds these decks, took 1815 s (30.2 minutes) of wall time and 217 minutes of CPU on 8 cores, with the same figures for every row of both sign-offs. Its runs, timed the same way: tone held 655 to 700 s and fill-in 928 to 939 s, offset 125 to 145 s, core_offset and core_offset_corners 96 to 121 s (the drawn core's rows 330 s in all), amp 444 to 451 s, core 351 to 495 s, loops 284 to 386 s, noise 36 to 343 s and buffer 14 to 181 s.
+
 ### Where the time goes
 
 A profile of the offset deck at typ on the extracted core (perf, 25 us of the run) put about 60% of the CPU in the PSP model's evaluation and its maths library calls, and 3% in the matrix solution. The extraction holds 371 PSP devices and 1,110 capacitors against 295 and 28 with the schematic core, since the wide devices are drawn as fingers. The same deck without the extracted capacitors took the same time, so the cost is the devices. One time point takes 2.6 to 3.2 Newton iterations of 3.7 to 4.5 ms each. Every edge of the 200 kHz clock moves one driver of the core, and the drivers' switching and the settling behind it take about 85 time points over 130 ns, so 8 edges a chopping period give about 680 of its 900 points, the step limit most of the rest. The pulse train of the start-up takes 7,200 points in the first 20 us. Tolerances, the step limit and the start-up were tried against these counts this round, each on the bench's own deck from the CI run of 9d12f4a, run outside signoff with the kit's .spiceinit:
