@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import comment_value, read_columns, tone_dbc
+from measure import check_steps, comment_value, read_columns, read_time_points, steps_control, tone_dbc, tran_max_step
 from measure.script import Parser, report, run, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,14 +20,19 @@ SIM_ARGS = re.compile(r'sim_args\s*=\s*\[\s*"([^"]+)"', re.I)
 WRDATA = re.compile(r"^(\s*wrdata\s+)tone\.txt(?=\s)", re.I | re.M)
 INCLUDE = re.compile(r"^\.include\s+['\"]?\$ROOT/([^'\"\s]+)['\"]?\s*$", re.I | re.M)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends\b", re.I | re.M | re.S)
+RUN = re.compile(r"^[ \t]*run[ \t]*$", re.I | re.M)
 LOG_ERROR = re.compile(r"\berror\b|\bfatal\b|unable to open|cannot open|mismatched|timestep too small|aborted|^\s*\.?meas.*failed", re.I)
 
 EPILOG = """\
 The body must hold one line '* window_start VALUE' and exactly one line
 'wrdata tone.txt ...' that writes the vectors out and ref after linearize,
-with a step of at most 10 ns over the 1 ms window. Each deck gets
+with a step of at most 10 ns over the 1 ms window, one .tran line that states
+the maximum step as its fourth value, and one 'run' line. Each deck gets
 '.param hold_level=1' (held.sp) or '.param hold_level=0' (fillin.sp) ahead of
-the body and writes held_tone.txt or fillin_tone.txt. Each '.include $ROOT/...'
+the body and writes held_tone.txt or fillin_tone.txt. After 'run' it also writes
+the simulator's own time points from the window start to held_steps.txt or
+fillin_steps.txt, and no step that reaches into the window may exceed the
+.tran line's maximum. Each '.include $ROOT/...'
 is read in, $ROOT is replaced by the project root, and each d_cosim sim_args file is linked into $SIGNOFF_DIR under
 a lower-case name, because ngspice lowers the case of the model line.
 """
@@ -68,11 +73,14 @@ def inline(text, seen=()):
     return INCLUDE.sub(expand, text).replace("$ROOT", str(ROOT))
 
 
-def deck(mode, header, netlist, body):
-    """Text of one mode's deck: title, header, netlist, hold level and the body writing MODE_tone.txt."""
+def deck(mode, header, netlist, body, start):
+    """Text of one mode's deck: title, header, netlist, hold level and the body writing MODE_tone.txt and MODE_steps.txt."""
     body, count = WRDATA.subn(rf"\g<1>{mode}_tone.txt", body)
     if count != 1:
         raise ValueError(f"the body must write tone.txt by exactly one wrdata line, found {count}")
+    body, count = RUN.subn(lambda match: match[0] + "\n" + steps_control(start, f"{mode}_steps.txt").rstrip("\n"), body)
+    if count != 1:
+        raise ValueError(f"the body must hold exactly one run line, found {count}")
     title = f"tone bench, selector {'held' if MODES[mode] else 'in fill-in'}"
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n.param hold_level={MODES[mode]}\n{body}'
 
@@ -144,16 +152,19 @@ def main():
     body = body_path.read_text()
     start = comment_value(body, "window_start")
     body = cosim_links(inline(body), folder)
+    max_step = tran_max_step(body)
 
     for mode in MODES:
-        (folder / f"{mode}.sp").write_text(deck(mode, header, netlist, body))
+        (folder / f"{mode}.sp").write_text(deck(mode, header, netlist, body, start))
         (folder / f"{mode}_tone.txt").unlink(missing_ok=True)
+        (folder / f"{mode}_steps.txt").unlink(missing_ok=True)
     seconds = simulate(folder)
 
     levels = {}
     for mode in MODES:
         data = read_columns(folder / f"{mode}_tone.txt", ["time", "out", "ref"])
         levels[mode] = tone_dbc(data["time"], data["out"] - data["ref"], TONE, CARRIER, start, start + WINDOW, PRESENT)
+        check_steps(read_time_points(folder / f"{mode}_steps.txt"), start, start + WINDOW, max_step)
     report({"tone_held_dbc": levels["held"], "tone_fillin_dbc": levels["fillin"], "fillin_gain_db": levels["held"] - levels["fillin"],
             "held_seconds": seconds["held"], "fillin_seconds": seconds["fillin"]})
 

@@ -1,13 +1,18 @@
 import pytest
 
-from conftest import CASES
-from measure import read_columns, tone_dbc, tone_level
+from conftest import CASES, ROOT
+from measure import check_steps, read_columns, read_time_points, tone_dbc, tone_level, tran_max_step
 
 PRESENT = (199e3, 1e3, 50e3, 100e3, 200e3)
 
 
 def test_simulator_floor_below_100_dbc(ngspice, tmp_path):
-    ngspice(CASES / "floor.sp", tmp_path)
+    deck = CASES / "floor.sp"
+    max_step = tran_max_step(deck.read_text())
+    assert max_step == tran_max_step((ROOT / "benches" / "tone.sp").read_text())
+
+    ngspice(deck, tmp_path)
+    check_steps(read_time_points(tmp_path / "floor_steps.txt"), 0.5e-3, 1.5e-3, max_step)
     data = read_columns(tmp_path / "floor.txt", ["time", "out", "ref"])
     output = data["out"] - data["ref"]
 

@@ -19,15 +19,26 @@ eout out ref mid ref 1
 rload out ref 100k
 cload out ref 20p
 
-* same transient settings as the tone bench
-.tran 10n 1.5m 0 10n
+* the tone bench's transient settings: gear, reltol 1e-3, steps of up to 50 ns
+* with xtrtol 7, written out on a 10 ns grid
+.tran 10n 1.5m 0 50n
 
 .control
 set num_threads=1
+set xtrtol=7
+run
+
+* the simulator's own time points from the last one before the window
+let steps_first = length(time) - mean(time ge 0.5m) * length(time) - 1
+let steps_first = steps_first * (steps_first ge 0)
+let steps_time = time[steps_first, length(time) - 1]
+setscale steps_time
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-run
+wrdata floor_steps.txt steps_time
+setscale time
+
 linearize v(out) v(ref)
 wrdata floor.txt out ref
 .endc
