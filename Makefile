@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/senseamp.toml
 WHOLE := amp offset tone pd
 
-.PHONY: all build typ corners wake core test pytest signoff seq tables clean
+.PHONY: all build typ corners wake core model test pytest signoff seq tables clean
 
 all: build
 
@@ -19,6 +19,7 @@ build/python.stamp:
 include rtl/rtl.mk
 include sizing/sizing.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # the whole circuit at the typical corner
 typ: build/python.stamp seq gds
@@ -28,10 +29,17 @@ typ: build/python.stamp seq gds
 corners: build
 	$(SIGNOFF) run $(CONFIG)
 
-# the drawn core: its layout, its own sign-off, and the core bench of the whole configuration
+# the drawn core: its layout and its own sign-off
 core: build/python.stamp seq gds
 	$(SIGNOFF) run signoff/fillin_core.toml
-	for corner in typ slow fast; do $(SIGNOFF) sim $(CONFIG) core --corner $$corner || exit 1; done
+
+# the model bench at every corner with the mismatch set, then the largest tone below 5 kHz against
+# input frequency, held and with fill-in, into build/model/
+model: build/python.stamp gds
+	for corner in typ slow fast; do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 8 --out build/model/runs/$$corner || exit 1; \
+	done
+	$(PYTHON) model/sweep.py --out build/model typ=build/model/runs/typ slow=build/model/runs/slow fast=build/model/runs/fast
 
 wake: build/python.stamp seq gds
 	for corner in typ slow fast; do $(SIGNOFF) sim $(CONFIG) amp --corner $$corner || exit 1; done

@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import check_steps, comment_value, read_columns, read_time_points, steps_control, tone_dbc, tran_max_step
+from measure.decks import check_drawn, cosim_links, inline, log_errors, signoff_file
 from measure.script import Parser, report, run, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,12 +17,8 @@ WINDOW = 1e-3
 TONE = 1e3
 CARRIER = 199e3
 PRESENT = (199e3, 1e3, 50e3, 100e3, 200e3)
-SIM_ARGS = re.compile(r'sim_args\s*=\s*\[\s*"([^"]+)"', re.I)
 WRDATA = re.compile(r"^(\s*wrdata\s+)tone\.txt(?=\s)", re.I | re.M)
-INCLUDE = re.compile(r"^\.include\s+['\"]?\$ROOT/([^'\"\s]+)['\"]?\s*$", re.I | re.M)
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends\b", re.I | re.M | re.S)
 RUN = re.compile(r"^[ \t]*run[ \t]*$", re.I | re.M)
-LOG_ERROR = re.compile(r"\berror\b|\bfatal\b|unable to open|cannot open|mismatched|timestep too small|aborted|^\s*\.?meas.*failed", re.I)
 
 EPILOG = """\
 The body must hold one line '* window_start VALUE' and exactly one line
@@ -38,41 +35,6 @@ a lower-case name, because ngspice lowers the case of the model line.
 """
 
 
-def signoff_file(name):
-    """Path of the file that signoff names in an environment variable."""
-    value = os.environ.get(name)
-    if not value or not Path(value).is_file():
-        raise ValueError(f"{name} does not name a file")
-    return Path(value).resolve()
-
-
-def cosim_links(body, folder):
-    """Link each d_cosim sim_args file into the run folder and point the deck at the link."""
-    def relink(match):
-        target = Path(match[1])
-        if not target.is_file():
-            raise ValueError(f"d_cosim file {target} is missing")
-        # ngspice lowers the case of the whole model line, so the link name must be lower case
-        link = folder / target.name.lower()
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(target.resolve())
-        return match[0].replace(match[1], f"./{link.name}")
-    return SIM_ARGS.sub(relink, body)
-
-
-def inline(text, seen=()):
-    """The text with each '.include $ROOT/...' replaced by that file, itself inlined, and $ROOT by the root."""
-    def expand(match):
-        path = ROOT / match[1]
-        if not path.is_file():
-            raise ValueError(f"included file {path} is missing")
-        if path in seen:
-            raise ValueError(f"{path} includes itself")
-        return inline(path.read_text(), (*seen, path))
-    return INCLUDE.sub(expand, text).replace("$ROOT", str(ROOT))
-
-
 def deck(mode, header, netlist, body, start):
     """Text of one mode's deck: title, header, netlist, hold level and the body writing MODE_tone.txt and MODE_steps.txt."""
     body, count = WRDATA.subn(rf"\g<1>{mode}_tone.txt", body)
@@ -83,30 +45,6 @@ def deck(mode, header, netlist, body, start):
         raise ValueError(f"the body must hold exactly one run line, found {count}")
     title = f"tone bench, selector {'held' if MODES[mode] else 'in fill-in'}"
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n.param hold_level={MODES[mode]}\n{body}'
-
-
-def check_drawn(netlist, cell):
-    """Fail unless the netlist defines CELL flat, as an extraction does, with none of the project's own cells inside."""
-    bodies = [match[2] for match in SUBCKT.finditer(netlist) if match[1].lower() == cell.lower()]
-    if not bodies:
-        raise ValueError(f"the netlist does not define {cell}")
-    own = {path.stem.lower() for path in (ROOT / "cells").glob("*.spice")}
-    devices = 0
-    for line in bodies[0].splitlines():
-        words = line.split()
-        if not words or not words[0][0].lower() == "x":
-            continue
-        names = {word.lower() for word in words[1:] if "=" not in word}
-        if names & own:
-            raise ValueError(f"{cell} in the netlist is the schematic, not its extraction: {words[0]} is a cell of the project's own")
-        devices += 1
-    if devices == 0:
-        raise ValueError(f"{cell} in the netlist holds no devices")
-
-
-def log_errors(text):
-    """Lines of an ngspice log that void its run."""
-    return [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
 
 
 def simulate(folder):

@@ -1,0 +1,52 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.decks import check_drawn, inline, log_errors, signoff_file
+from measure.script import Parser, report, run, run_folder
+from model.bench import BLOCKS, CORE, simulate
+
+EPILOG = """\
+Runs benches/model_blocks.sp (the main path's loop, Gm_cor, gm1, Cint and one
+channel's noise) and benches/model_core.sp (one copy of the core into the
+integrator, its input reversed and its selector held and in fill-in within the
+run) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then the model. Writes
+model.json in $SIGNOFF_DIR.
+"""
+
+
+def main():
+    parser = Parser(description="Model bench: the fill-in model's tones from block simulations of the drawn core.",
+                    epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--drawn", action="append", default=[], metavar="CELL",
+                        help="a drawn cell whose extraction the netlist must hold, flat (repeatable)")
+    parser.add_argument("--from-us", type=float, default=21.0, help="first moment of the core's record that is read")
+    options = parser.parse_args()
+
+    folder = run_folder()
+    header, netlist = signoff_file("SIGNOFF_HEADER"), signoff_file("SIGNOFF_NETLIST")
+    for cell in options.drawn:
+        check_drawn(netlist.read_text(errors="replace"), cell)
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise ValueError("SIGNOFF_VDD is not set")
+
+    model, seconds = simulate(folder, header, netlist, options.from_us * 1e-6, float(vdd), log_errors,
+                              CORE, BLOCKS, inline)
+    model.save(folder / "model.json")
+
+    held, fillin = model.tones(199e3, 1e3)
+    held_101, fillin_101 = model.tones(101e3, 1e3)
+    figures = {"fillin_gain_db": held - fillin, "tone_held_dbc": held, "tone_fillin_dbc": fillin,
+               "fillin_gain_101_db": held_101 - fillin_101, "tone_held_101_dbc": held_101,
+               "tone_fillin_101_dbc": fillin_101}
+    figures.update(model.figures)
+    figures.update({f"{name}_seconds": value for name, value in seconds.items()})
+    report(figures)
+
+
+if __name__ == "__main__":
+    run(main)
