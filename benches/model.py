@@ -5,9 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.decks import check_drawn, inline, log_errors, signoff_file
+from measure.decks import check_drawn, inline, run_side_by_side, signoff_file
 from measure.script import Parser, report, run, run_folder
-from model.bench import BLOCKS, CORE, simulate
+from model.bench import from_files, write_decks
 
 EPILOG = """\
 Runs benches/model_blocks.sp (the main path's loop, Gm_cor, gm1, Cint and one
@@ -34,8 +34,8 @@ def main():
     if not vdd:
         raise ValueError("SIGNOFF_VDD is not set")
 
-    model, seconds = simulate(folder, header, netlist, options.from_us * 1e-6, float(vdd), log_errors,
-                              CORE, BLOCKS, inline)
+    seconds = run_side_by_side(folder, write_decks(folder, header, netlist, inline))
+    model = from_files(folder, options.from_us * 1e-6, float(vdd))
     model.save(folder / "model.json")
 
     held, fillin = model.tones(199e3, 1e3)

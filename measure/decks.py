@@ -1,11 +1,16 @@
 import os
 import re
+import subprocess
 from pathlib import Path
+
+from .tone import steps_control
 
 ROOT = Path(__file__).resolve().parents[1]
 SIM_ARGS = re.compile(r'sim_args\s*=\s*\[\s*"([^"]+)"', re.I)
 INCLUDE = re.compile(r"^\.include\s+['\"]?\$ROOT/([^'\"\s]+)['\"]?\s*$", re.I | re.M)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends\b", re.I | re.M | re.S)
+WRDATA = re.compile(r"^(\s*wrdata\s+)tone\.txt(?=\s)", re.I | re.M)
+RUN = re.compile(r"^[ \t]*run[ \t]*$", re.I | re.M)
 LOG_ERROR = re.compile(r"\berror\b|\bfatal\b|unable to open|cannot open|mismatched|timestep too small|aborted|^\s*\.?meas.*failed", re.I)
 
 
@@ -66,3 +71,43 @@ def check_drawn(netlist, cell):
 def log_errors(text):
     """Lines of an ngspice log that void its run."""
     return [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
+
+
+def window_deck(title, header, netlist, parameters, body, name, start):
+    """Text of a deck whose body writes tone.txt after its one run line: the title, header, netlist and
+    parameters ahead of the body, its data written to NAME_tone.txt, and the simulator's own time points
+    from START on to NAME_steps.txt."""
+    body, count = WRDATA.subn(rf"\g<1>{name}_tone.txt", body)
+    if count != 1:
+        raise ValueError(f"the body must write tone.txt by exactly one wrdata line, found {count}")
+    body, count = RUN.subn(lambda match: match[0] + "\n" + steps_control(start, f"{name}_steps.txt").rstrip("\n"), body)
+    if count != 1:
+        raise ValueError(f"the body must hold exactly one run line, found {count}")
+    lines = "".join(f".param {key}={value}\n" for key, value in parameters.items())
+    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{lines}{body}'
+
+
+def run_side_by_side(folder, names):
+    """Run the decks NAME.sp of a folder side by side, one thread each, and return each one's CPU seconds;
+    fail on a non-zero exit or an error line in a log."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    processes = {}
+    for name in names:
+        with open(folder / f"{name}.log", "w") as log:
+            processes[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+
+    # os.wait4 gives each child's own CPU time
+    seconds, codes = {}, {}
+    for name, process in processes.items():
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = codes[name] = os.waitstatus_to_exitcode(status)
+        seconds[name] = usage.ru_utime + usage.ru_stime
+
+    for name in names:
+        if codes[name] != 0:
+            raise ValueError(f"{name} run exited with status {codes[name]}, see {folder / name}.log")
+        errors = log_errors((folder / f"{name}.log").read_text(errors="replace"))
+        if errors:
+            raise ValueError(f"{name} run: {errors[0]}")
+    return seconds

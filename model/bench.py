@@ -1,13 +1,12 @@
 """The fill-in model's block simulations at one corner and mismatch sample, and its tones."""
 import json
-import os
-import subprocess
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
 from measure import read_columns
+from measure.decks import run_side_by_side
 
 from .fillin import (Channel, Edge, Loop, Window, crossover, fillin_weight, held_weight, pins_weight, tone_dbc,
                      white_noise, window_offset)
@@ -17,22 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "benches" / "model_core.sp"
 BLOCKS = ROOT / "benches" / "model_blocks.sp"
 BLOCK_FIGURES = ("gm1", "gm_cor", "cint", "vn_channel", "vint_cm")
-
-
-def run_deck(folder, name, text, errors):
-    """Run one deck in batch mode in the folder and return its CPU seconds; fail on a non-zero exit or an error line."""
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise ValueError(f"{name} run exited with status {code}, see {folder / name}.log")
-    found = errors((folder / f"{name}.log").read_text(errors="replace"))
-    if found:
-        raise ValueError(f"{name} run: {found[0]}")
-    return usage.ru_utime + usage.ru_stime
 
 
 def read_blocks(path):
@@ -106,14 +89,16 @@ def load(path):
     return Model(channels, windows, loop, float(data["f_x"]), data["figures"])
 
 
-def simulate(folder, header, netlist, start, vdd, errors, core=CORE, blocks=BLOCKS, prepare=lambda text: text):
-    """Run the core's transient and the small-signal blocks, and return the Model and each run's CPU seconds."""
-    seconds = {}
-    for name, body in (("model_blocks", blocks), ("model_core", core)):
-        # a deck's first line is its title, and the header and netlist go in after it
+MODEL_DECKS = ("model_blocks", "model_core")
+
+
+def write_decks(folder, header, netlist, prepare, core=CORE, blocks=BLOCKS):
+    """Write the model's two decks into the folder; a deck's first line is its title, and the header and
+    netlist go in after it."""
+    for name, body in zip(MODEL_DECKS, (blocks, core)):
         title, text = prepare(Path(body).read_text()).split("\n", 1)
-        seconds[name] = run_deck(folder, name, f'{title}\n.include "{header}"\n.include "{netlist}"\n{text}', errors)
-    return from_files(folder, start, vdd), seconds
+        (folder / f"{name}.sp").write_text(f'{title}\n.include "{header}"\n.include "{netlist}"\n{text}')
+    return list(MODEL_DECKS)
 
 
 def from_files(folder, start, vdd):

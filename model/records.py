@@ -38,8 +38,11 @@ class Record:
         return self["inp"] - self["inn"]
 
     @property
-    def output(self):
-        return self["ip"] - self["in"]
+    def charge(self):
+        """Differential voltage across the integrating capacitors, whose slope is twice the current into the
+        integrator over Cint. The output alone also holds the input nodes' voltage, which steps with the
+        current at every change of channel."""
+        return self["ip"] - self["in"] + self["intp"] - self["intn"]
 
 
 NAMES = ("inp", "inn", "intp", "intn", "ip", "in", "ch1", "ch2", "sel", "xfill.s1", "xfill.s2",
@@ -88,30 +91,31 @@ def line(time, signal, start, stop):
 
 
 def deficit(rec, leaves, enters):
-    """Charge lost between the output's line before `leaves` and its line after `enters`, in volts of the
-    output, with the slope after and the output's level there."""
-    slope_before, at_start = line(rec.time, rec.output, leaves - BEFORE[0], leaves - BEFORE[1])
-    slope_after, at_after = line(rec.time, rec.output, enters + AFTER[0], enters + AFTER[1])
+    """Charge lost between the capacitors' line before `leaves` and their line after `enters`, in volts
+    across them, with the slope after and the level there."""
+    slope_before, at_start = line(rec.time, rec.charge, leaves - BEFORE[0], leaves - BEFORE[1])
+    slope_after, at_after = line(rec.time, rec.charge, enters + AFTER[0], enters + AFTER[1])
     before = at_start + slope_before * BEFORE[0]
     after = at_after - slope_after * AFTER[0]
     return before - after, slope_after, before
 
 
 def scaled_part(rows, with_level=True):
-    """The part of y that scales with x, from rows (y, x, level) of edges or windows at one phase.
+    """The part of y that scales with x, and the rest at level zero, from rows (y, x, level, polarity) of
+    edges or windows at one phase, polarity being the sign of the input.
 
     Without the level, y = a + b x over edges of both polarities (a twin difference). With it,
     y = a + c level + b x, which removes what drifts with the integrator's output; that needs
     edges of one polarity at two levels."""
     rows = np.asarray(rows, float)
-    if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
-        raise ValueError("rows must be finite (y, x, level) triples")
-    signs = np.sign(rows[:, 1])
-    if not (np.any(signs > 0) and np.any(signs < 0)):
-        raise ValueError("the edges are all of one polarity")
+    if rows.ndim != 2 or rows.shape[1] != 4 or not np.all(np.isfinite(rows)):
+        raise ValueError("rows must be finite (y, x, level, polarity) tuples")
+    polarity = rows[:, 3]
+    if not (np.any(polarity > 0) and np.any(polarity < 0)):
+        raise ValueError("the edges are all of one polarity of the input")
     columns = [np.ones(len(rows)), rows[:, 1]]
     if with_level:
-        spread = max(np.ptp(rows[signs > 0, 2]), np.ptp(rows[signs < 0, 2]))
+        spread = max(np.ptp(rows[polarity > 0, 2]), np.ptp(rows[polarity < 0, 2]))
         if len(rows) < 3 or spread < LEVEL_SPREAD:
             raise ValueError(f"{len(rows)} edges whose levels within a polarity span {spread * 1e3:.3g} mV, "
                              f"too few to separate the integrator's level")
@@ -243,9 +247,9 @@ def chopper_timing(rec, channel, moment):
 
 
 def window_slope(rec, start, stop):
-    """Mean slope of the integrator's output over a selector window, from its two halves, and the pins' mean."""
-    first, _ = line(rec.time, rec.output, start + AFTER[0], start + AFTER[1])
-    second, _ = line(rec.time, rec.output, stop - BEFORE[0], stop - BEFORE[1])
+    """Mean slope of the capacitors' voltage over a selector window, from its two halves, and the pins' mean."""
+    first, _ = line(rec.time, rec.charge, start + AFTER[0], start + AFTER[1])
+    second, _ = line(rec.time, rec.charge, stop - BEFORE[0], stop - BEFORE[1])
     return (first + second) / 2, mean_over(rec.time, rec.pins, start + AFTER[0], stop - BEFORE[1])
 
 
@@ -305,10 +309,10 @@ def extract(rec, start, cint, vdd, noise=0.0):
             selected = timing.selected(rec, moment)
             phase = _phase_key(timing, moment)
             if selected == channel:
-                own[channel].setdefault(phase, []).append(deficit(rec, moment, moment))
+                own[channel].setdefault(phase, []).append((*deficit(rec, moment, moment), timing.polarity(moment)))
                 own_timing[channel].setdefault(phase, []).append(chopper_timing(rec, channel, moment))
             else:
-                cross[selected].setdefault(phase, []).append(deficit(rec, moment, moment))
+                cross[selected].setdefault(phase, []).append((*deficit(rec, moment, moment), timing.polarity(moment)))
 
     # channel 2's own edges on its dummy load, while channel 1 is held, from twins
     dummy = rec["d2p"] - rec["d2n"]
@@ -329,14 +333,15 @@ def extract(rec, start, cint, vdd, noise=0.0):
         gaps.append(gap)
         handovers.append(enters - leaves)
         phase = _phase_key(timing, moment)
-        selector.setdefault(phase, []).append((incoming, leaves - moment, enters - moment, deficit(rec, leaves, enters)))
+        selector.setdefault(phase, []).append((incoming, leaves - moment, enters - moment,
+                                               (*deficit(rec, leaves, enters), timing.polarity(moment))))
 
         # the incoming channel's slope over the quarter period after the edge, where no other selector edge falls
         stop = moment + PERIOD / 4
         if stop < timing.end and not np.any((timing.sel > moment + MATCH) & (timing.sel < stop - BEFORE[0])):
             slope, pins = window_slope(rec, moment, stop)
             _, _, middle = deficit(rec, moment, moment)
-            windows_found.setdefault(phase, []).append((slope, pins, middle))
+            windows_found.setdefault(phase, []).append((slope, pins, middle, timing.polarity(moment)))
     selector = _grouped(selector, "selector edges", 4)
 
     # windows: each channel from where it leaves its dummy to where it leaves the integrator
@@ -370,7 +375,7 @@ def extract(rec, start, cint, vdd, noise=0.0):
             rows = [row for values in gm_found[channel][chopper_state].values() for row in values]
             if not rows:
                 raise ValueError(f"channel {channel + 1}: no whole window in chopper state {chopper_state}")
-            gain, intercept = scaled_part([(slope, pins, middle) for slope, pins, middle in rows])
+            gain, intercept = scaled_part(rows)
             gm.append(cint * gain)
             offset.append(intercept / gain)
 

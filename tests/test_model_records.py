@@ -56,7 +56,7 @@ def test_deficit_between_two_windows_counts_the_gap_between_them():
 
 def test_scaled_part_removes_the_level():
     width, drift = 0.4e-9, 1e-5
-    rows = [(width * slope + 100e-6 + drift * level, slope, level)
+    rows = [(width * slope + 100e-6 + drift * level, slope, level, np.sign(slope))
             for slope, level in ((SLOPE, 0.03), (SLOPE, 0.10), (-SLOPE, 0.14), (-SLOPE, 0.06))]
     assert scaled_part(rows)[0] == pytest.approx(width, rel=1e-6)
     # a twin difference alone reads the drift as signal
@@ -65,11 +65,20 @@ def test_scaled_part_removes_the_level():
 
 def test_scaled_part_refuses_what_it_cannot_separate():
     with pytest.raises(ValueError):
-        scaled_part([(1e-6, SLOPE, 0.0), (2e-6, SLOPE, 0.1), (3e-6, SLOPE, 0.2)])
+        scaled_part([(1e-6, SLOPE, 0.0, 1), (2e-6, SLOPE, 0.1, 1), (3e-6, SLOPE, 0.2, 1)])
     with pytest.raises(ValueError):
-        scaled_part([(1e-6, SLOPE, 0.05), (-1e-6, -SLOPE, 0.05)])
+        scaled_part([(1e-6, SLOPE, 0.05, 1), (-1e-6, -SLOPE, 0.05, -1)])
     with pytest.raises(ValueError):
-        scaled_part([(1e-6, SLOPE, float("nan")), (-1e-6, -SLOPE, 0.05)], with_level=False)
+        scaled_part([(1e-6, SLOPE, float("nan"), 1), (-1e-6, -SLOPE, 0.05, -1)], with_level=False)
+    with pytest.raises(ValueError):
+        scaled_part([(1e-6, SLOPE, 0.05), (-1e-6, -SLOPE, 0.05)], with_level=False)
+
+
+def test_scaled_part_with_an_offset_larger_than_the_signal():
+    # an offset of three times the signal keeps every slope positive; the input's polarity still separates them
+    width, gain = 0.4e-9, SLOPE / 2e-3
+    rows = [(width * gain * (sign * 2e-3 + 6e-3) + 50e-6, gain * (sign * 2e-3 + 6e-3), 0.0, sign) for sign in (1, -1)]
+    assert scaled_part(rows, with_level=False)[0] == pytest.approx(width, rel=1e-9)
 
 
 def test_selector_figures_pick_the_worst_in_either_order():
