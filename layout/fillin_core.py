@@ -1,9 +1,11 @@
+import argparse
 import datetime
 import json
 import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -11,6 +13,7 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE_DIR = ROOT / "build" / "layout" / "devices"
 OUTPUT = ROOT / "build" / "gds" / "fillin_core.gds"
+SCRATCH = ROOT / "build" / "layout"
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -535,24 +538,30 @@ layout.write(path)
 """
 
 
-def generate(kind, w, l, ng):
+def generate(kind, w, l, ng, devices):
     cell, params = pcell_of(kind, w, l, ng)
     key = f"{cell}_w{w:g}_l{l:g}_ng{ng}"
-    path = DEVICE_DIR / f"{key}.gds"
+    path = devices / f"{key}.gds"
     if not path.exists():
         python = os.environ.get("PYTHON_EXE")
         if not python:
             sys.exit("PYTHON_EXE must name a python with the klayout module")
-        DEVICE_DIR.mkdir(parents=True, exist_ok=True)
-        subprocess.run([python, "-c", GENERATOR, json.dumps([cell, params, str(path)])], check=True)
+        devices.mkdir(parents=True, exist_ok=True)
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+
+        # the kit's pcell library writes and deletes a fixed file in the temporary folder as it
+        # loads, so a generation running beside another needs a temporary folder of its own
+        with tempfile.TemporaryDirectory(prefix="pcell-", dir=SCRATCH) as private:
+            subprocess.run([python, "-c", GENERATOR, json.dumps([cell, params, str(path)])], check=True,
+                           env=dict(os.environ, TMPDIR=private))
         if not path.exists():
             sys.exit(f"no device written for {key}")
     return key, path
 
 
 class Master:
-    def __init__(self, kind, w, l, ng):
-        key, path = generate(kind, w, l, ng)
+    def __init__(self, kind, w, l, ng, devices):
+        key, path = generate(kind, w, l, ng, devices)
         library = gdstk.read_gds(str(path))
         cell = next(c for c in library.cells if c.name == "device")
         cell.name = key
@@ -587,7 +596,8 @@ class Master:
 
 
 class Layout:
-    def __init__(self):
+    def __init__(self, devices):
+        self.devices = devices
         self.library = gdstk.Library("fillin_core", unit=1e-6, precision=1e-9)
         self.top = self.library.new_cell("fillin_core")
         self.masters = {}
@@ -606,7 +616,7 @@ class Layout:
     def master(self, kind, w, l, ng):
         key = (kind, w, l, ng)
         if key not in self.masters:
-            self.masters[key] = Master(kind, w, l, ng)
+            self.masters[key] = Master(kind, w, l, ng, self.devices)
             self.library.add(self.masters[key].cell)
         return self.masters[key]
 
@@ -699,8 +709,8 @@ def well_of(entry):
     return "vlogic" if nets[2] == "vlogic" else "vdd"
 
 
-def draw():
-    layout = Layout()
+def draw(devices):
+    layout = Layout(devices)
     track_y = {}
     y = 0.0
     for row, groups in expand(ROWS):
@@ -869,12 +879,21 @@ def dress(layout):
 
 
 def main():
-    layout = draw()
+    parser = argparse.ArgumentParser(description="Draws fillin_core from the kit's PCells.")
+    parser.add_argument("--out", type=Path, metavar="FOLDER",
+                        help="folder for fillin_core.gds and its device cells "
+                             "(default build/gds, with the device cells in build/layout/devices)")
+    options = parser.parse_args()
+    output, devices = OUTPUT, DEVICE_DIR
+    if options.out:
+        output, devices = options.out / "fillin_core.gds", options.out / "devices"
+
+    layout = draw(devices)
     wire(layout)
     dress(layout)
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    output.parent.mkdir(parents=True, exist_ok=True)
     # a fixed date keeps the file the same from run to run
-    layout.library.write_gds(str(OUTPUT), timestamp=datetime.datetime(2026, 1, 1))
+    layout.library.write_gds(str(output), timestamp=datetime.datetime(2026, 1, 1))
     (x0, y0), (x1, y1) = layout.top.bounding_box()
     print(f"fillin_core {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(layout.top.references)} devices")
 

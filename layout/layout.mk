@@ -17,3 +17,6 @@ build/gds/fillin_core.gds: layout/fillin_core.py build/gdstk.stamp
 
 layout-png: build/gds/fillin_core.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/fillin_core.gds doc/fillin_core_layout.png
+
+# the layout test builds the layout
+pytest: build/gdstk.stamp
