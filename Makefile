@@ -36,10 +36,8 @@ core: build/python.stamp seq gds
 # the model bench at every corner with the mismatch set, then the largest tone below 5 kHz against
 # input frequency, held and with fill-in, into build/model/
 model: build/python.stamp gds
-	for corner in typ slow fast; do \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 8 --out build/model/runs/$$corner || exit 1; \
-	done
-	$(PYTHON) model/sweep.py --out build/model typ=build/model/runs/typ slow=build/model/runs/slow fast=build/model/runs/fast
+	$(SIGNOFF) sim $(CONFIG) model --corner typ,slow,fast --samples 8 --out build/model/runs
+	$(PYTHON) model/sweep.py --out build/model build/model/runs
 
 wake: build/python.stamp seq gds
 	for corner in typ slow fast; do $(SIGNOFF) sim $(CONFIG) amp --corner $$corner || exit 1; done

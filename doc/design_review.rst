@@ -17,18 +17,18 @@ First review
    * - A make-before-break selector puts both channels on the integrator and on their dummies at once, so the signal current bypasses the integrator at every selector edge and fill-in gains nothing.
      - serious
      - Break-before-make handover on one shared edge. One driver node (``s1`` or ``s2`` in ``fillin_core``) opens the outgoing channel's integrator switches and the incoming channel's dummy switches, and the other node closes the rest one non-overlap delay later.
-     - The tone bench (rows function_typ and function_corners). The core bench prints the opening skew (row handover, at most 0.5 ns) and the gap (rows selector_gap and selector_gap_max, 5 to 20 ns).
+     - The tone bench (rows function_typ and function_corners). The model bench prints the opening skew (row handover, at most 0.5 ns) and the gap (rows selector_gap and selector_gap_max, 5 to 20 ns) from its core's transient.
    * - A shorted dummy does not match the integrator's input, which is about 1/gm_int on each side, so the incoming node steps at every selector edge.
      - serious
      - The dummy is a pair of rppd resistors of about 1/gm_int each with a floating centre, so the channel's CMFB holds its common mode. The integrator's input pair runs in weak inversion from the beta multiplier, whose current is set by an rppd resistor, so gm_int and the dummy track.
-     - The core bench prints the ratio of the two impedances as a channel sees them (row dummy_match, 0.9 to 1.1) and the selector-edge width. The tone bench.
+     - The model bench prints the ratio of the two impedances as a channel sees them (row dummy_match, 0.9 to 1.1) and the selector-edge widths, which its tones take in. The tone bench.
    * - The held delay may be only a few nanoseconds, and then no residual leaves 20 dB.
      - serious
      - tau_held is measured on the core and the channel is never slowed to enlarge it.
-     - The core bench prints tau_held_ns, the selector-edge width and the kickback width. The tone bench.
+     - The model bench prints tau_held_ns, the selector-edge widths and the kickback widths, and its tones take them in (row fillin_suppression). The tone bench.
    * - Default tolerances and long runs break the tone figures and the CPU cap.
      - serious
-     - Gear integration in every whole-circuit bench, each looser setting only with a recorded run at ten times tighter tolerance (reltol 1e-3 in the tone, amp and offset benches, 1e-4 in the core bench, and ngspice's default trtol of 7 restored where the sequencer's XSPICE devices would cut it to 1). The tone run steps at up to 50 ns, checked against 10 ns steps, and is written out on a 10 ns grid, held and fill-in as two runs side by side, and each bench's time is recorded.
+     - Gear integration in every whole-circuit bench, each looser setting only with a recorded run at ten times tighter tolerance (reltol 1e-3 in the tone, amp and offset benches, 1e-4 in the model bench's core, and ngspice's default trtol of 7 restored where the sequencer's XSPICE devices would cut it to 1). The tone run steps at up to 50 ns, checked against 10 ns steps, and is written out on a 10 ns grid, held and fill-in as two runs side by side, and each bench's time is recorded.
      - The simulator-floor test in ``tests/test_floor.py``, on the tone bench's settings. The convergence records and bench times in the design failure notes.
    * - The model omits the auxiliary loop's response at the tone frequency.
      - moderate
@@ -41,7 +41,7 @@ First review
    * - The kickback allowance uses up the stretch budget.
      - minor
      - The input pair is 20u/1u with about 48 fF of gate capacitance, which misses the 15 fF budget of the stretch row.
-     - The core bench prints kickback_ns. The stretch row tone_dbc waits for the model.
+     - The model bench prints kickback_ns and carries the kickback to the stretch row tone_dbc.
    * - The gain reading catches the auxiliary loop's tail.
      - minor
      - Gain is read from 300 us after the step.
@@ -64,8 +64,8 @@ Second review
      - Covered by
    * - Unequal selector delays to the two channels lengthen one window and shorten the other, and with Gm mismatch this leaves a 200 kHz component that no transistor bench without mismatch sees.
      - serious
-     - The core bench measures the selector's delay to each channel. The difference is held to at most 10 ns. The model is to take both window lengths from the core.
-     - Row selector_skew. The model part is pending.
+     - The model bench measures the selector's delay to each channel (row selector_skew, at most 10 ns) and takes both window lengths from the core.
+     - Row selector_skew, and the model's tones (rows fillin_suppression and fillin_101), which take in both windows.
    * - The amp bench had no main-amplifier offset, so it timed little of the auxiliary loop's settling.
      - serious
      - The amp bench gives the main input pair a fixed 5 mV threshold offset (delvto of the inp device), in the polarity that settles slower.
@@ -119,11 +119,11 @@ The first landing was reviewed against its own results, and the plan's layout, m
    * - The auxiliary input pair's gate capacitance gives a kickback width of 0.54 to 0.62 ns against its 0.15 ns share, and the listed widths explain only half of the fill-in residual.
      - minor
      - The input pair is shorter and wider (lower gate capacitance for the same noise). The residual's make-up is recorded in the design failure notes.
-     - The core bench prints kickback_ns on the extraction. The stretch row tone_dbc waits for the model.
+     - The model bench prints kickback_ns on the extraction and carries it to the stretch row tone_dbc.
    * - Probes into the extracted core find no net, because the extraction is flat and renumbered inside.
      - serious
      - The dummy nodes are ports of the multiplexer, so every probed net (channel outputs, dummy nodes, selector driver nodes) is a net of fillin_core's own level. The headroom bench instantiates the cells it probes as schematics.
-     - The core bench runs on the extraction at every corner.
+     - The model bench runs on the extraction at every corner.
    * - The planned layout cannot pass LVS: cap_cmim plates on Metal5 and TopMetal1, no well or substrate taps, and vlogic wells merged with vdd wells.
      - serious
      - Via stacks to TopMetal1 at each capacitor, ntap1 and ptap1 contacts, and an NWell of its own on vlogic for each input inverter's PMOS.
@@ -140,3 +140,85 @@ The first landing was reviewed against its own results, and the plan's layout, m
      - serious
      - core_offset is one short copy of the core, and the core bench runs 55 us. The offset bench runs 250 us and the amp bench 700 us, trtol is restored, and the buffer's transient operating point runs 60 us. The CI run of commit 7ce6580 took 30.2 minutes and 217 core-minutes, with each tone run at 10.9 to 15.7 minutes, and the CI runs of this round have taken 23.6 to 34.2 minutes and 167 to 247 core-minutes; the budget is not met and stays on the pending list.
      - Bench times and CI's wall time in the design failure notes.
+
+Fourth review
+-------------
+
+The drawn core was reviewed against its netlists, its extraction and its runs, and the plan's changes that followed were reviewed once more. Findings 15 to 23, 26, 27 and 29 call for changes to the main amplifier, the cells' wire loads, the benches' texts and the core's layout, which are planned work and not yet done; their rows say so, and their covers do not exist yet. Finding 31 has a model half, which is done, and a circuit half, which is planned with the core's redraw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15. The main path's flicker noise makes a bump of 60 to 75 nV/rtHz from f_x up to 10 to 16 kHz, while the noise row reads the auxiliary channel alone.
+     - serious
+     - Planned: more gate area in the main amplifier's pair and folding sinks, and a closed-loop .noise spectrum with the choppers static, labelled as an estimate.
+     - Not yet: a stretch row on the largest density from 100 Hz to 50 kHz comes with the fix.
+   * - 16. The tone bench's step check read the grid after linearize, always 10 ns, so it could not fail, and the floor case stepped at 10 ns without xtrtol.
+     - serious
+     - The tone deck writes the simulator's own time points from the window start after its run, and the bench fails where a step reaching into the window exceeds the maximum of its .tran line. The floor case runs the tone bench's settings (steps of up to 50 ns written on a 10 ns grid, reltol 1e-3, Gear, xtrtol 7) and applies the same check. The agree bench uses the same check.
+     - The step check's tests and the floor test in ``tests/``. Runs of the tone bench at 10 ns steps at slow and fast, against its 50 ns figures, in the design failure notes (Bench times).
+   * - 17. The headroom bench at fast with vcm 1.0 V, and at fast with 3.0 V, finds no operating point, so the common-mode range is not crossed.
+     - moderate
+     - Planned: the headroom bench gets the transient operating-point fallback, and sat_margin runs at both ends of the common-mode range.
+     - Not yet.
+   * - 18. main_amp, the integrator, cor_ota and the bias carry no estimated wire loads.
+     - moderate
+     - Planned: cparasitic estimates on every internal node of the cells that are not drawn, and the loop benches rerun.
+     - Not yet.
+   * - 19. Several coverage texts describe the benches wrongly, and the offset bench never judges its fit residual.
+     - moderate
+     - Planned: the texts corrected, the start-up bench loaded by the blocks' own bias inputs, and a fit residual over a tenth of the stretch margin failing the offset bench.
+     - Not yet.
+   * - 20. Only the input pairs of the core are common-centroid, and intp and intn see unequal coupling.
+     - moderate
+     - Planned with the core's redraw: the multiplexer, the integrator tracks and the dummy loads mirrored, the tail and bias mirrors interleaved.
+     - Not yet.
+   * - 21. The selector lines are unequal and s2 runs beside channel 1's output.
+     - moderate
+     - Planned with the core's redraw.
+     - Not yet.
+   * - 22. A dummy centre capacitor sits over one device of a matched pair.
+     - minor
+     - Planned with the core's redraw.
+     - Not yet.
+   * - 23. The layout script repeats the schematic's sizes and holds hand-tuned coordinates.
+     - serious for upkeep
+     - Planned with the core's redraw: sizes and nets read from ``cells/``, only placement and fingers in the script.
+     - Not yet.
+   * - 24. Two builds of the layout at once fail, because the kit's PCell library writes a fixed file in the temporary folder.
+     - moderate
+     - Each PCell generation runs with a private temporary folder under ``build/``, and the layout script takes its output folder as an option.
+     - A test that runs two builds of the layout at once (``tests/test_layout.py``).
+   * - 25. The longest runs started last, after the offset bench's 24 runs.
+     - minor
+     - The locked file lists the tone, agree and model rows first, so signoff starts those benches first.
+     - CI's time, in the design failure notes (Bench times).
+   * - 26. A closed-loop noise band with static choppers reads the auxiliary channel's flicker at baseband.
+     - serious
+     - Planned with finding 15: each generator's own contribution, the auxiliary devices counted at F_CH.
+     - Not yet.
+   * - 27. Low-gm/ID or degenerated sinks do not fit the main amplifier's headroom at slow.
+     - serious
+     - Planned with finding 15: gate area rather than a lower gm/ID, and the budget of o1, nc and the folding nodes in the cell's comments.
+     - Not yet.
+   * - 28. The model bench, the agree bench and a model fault at a sampled row would break the CI budget.
+     - serious
+     - The model bench runs one copy of the extracted core for 127.6 us, whose sense source reverses once and whose selector runs fill-in, holds channel 1 and runs fill-in again within the run. The crossover comes from Gm_aux (the core's run), Gm_cor, gm1 and Cint (small-signal runs of the blocks alone), and the loop gain from an AC run of the main amplifier with its gain network and 20 pF, so the whole amplifier's operating point is never solved. The model fault is aimed at dummy_match, a row of the model bench without samples. CI is budgeted at about 50 minutes on 8 cores.
+     - The model bench's crossover against the loops bench's, and its record at ten times tighter tolerance, in the design failure notes. CI's time there too, and the ci_budget row of ``signoff/pending``.
+   * - 29. Paired-net ratios cannot see the coupling of a clock line into one side of a pair.
+     - moderate
+     - Planned with the core's redraw: the largest charge difference of every clock and selector line into each differential pair of the signal path, held under 0.5 fC.
+     - Not yet.
+   * - 30. A model fault in ``cells/fillin_core.spice`` moves nothing that the model bench simulates, because the drawn core is built from the layout script's own tables.
+     - moderate
+     - The model's planted fault narrows the integrator's input pair to a quarter of its width, a cell that the model bench simulates as a schematic, so the dummy loads no longer match the integrator's input.
+     - The fault integrator_pair_narrow, aimed at row dummy_match.
+   * - 31. The channels' Gm mismatch folds inputs near 2 F_CH at first order, so fill-in is worse than held at 2 F_CH + 1 kHz.
+     - serious
+     - The model takes each channel's Gm in each chopper state and both window lengths from the core and prints the Gm mismatch and the fill-in gain at 101 kHz. The circuit half, both tails mirrored from one common-centroid pair, is planned with the core's redraw.
+     - The model's test of e/pi at 2 F_CH + 1 kHz, and the project's stretch row fillin_101 (fill-in no worse than held, 8 samples at each corner).

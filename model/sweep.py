@@ -20,7 +20,7 @@ def largest_tones(model, inputs, band=BAND):
     no product falls in the band)."""
     held, fillin = [], []
     for f_in in inputs:
-        products = [abs(f_in - k * F_CH) for k in range(int(f_in // F_CH) + 2)]
+        products = [abs(f_in - k * F_CH) for k in range(1, int(f_in // F_CH) + 2)]
         products = [f_tone for f_tone in products if 0 < f_tone < band]
         levels = [model.tones(f_in, f_tone) for f_tone in products]
         held.append(max((level[0] for level in levels), default=math.nan))
@@ -32,17 +32,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, help="folder for one CSV file a corner")
     parser.add_argument("--step", type=float, default=1e3, help="input frequency step in Hz (default 1 kHz)")
-    parser.add_argument("runs", nargs="+", help="CORNER=FOLDER, a folder under which the bench's model.json files lie")
+    parser.add_argument("runs", help="the folder of a signoff sim run of the model bench, whose run folders "
+                                     "(CORNER and CORNER_sample_N) each hold a model.json")
     options = parser.parse_args()
 
     inputs = np.arange(options.step, 400e3 + options.step / 2, options.step)
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
-    for run in options.runs:
-        corner, _, folder = run.partition("=")
-        files = sorted(Path(folder).rglob("model.json"))
-        if not corner or not files:
-            raise SystemExit(f"{run}: no model.json under {folder}")
+    found = {}
+    for path in sorted(Path(options.runs).rglob("model.json")):
+        found.setdefault(path.parent.name.split("_sample_")[0], []).append(path)
+    if not found:
+        raise SystemExit(f"no model.json under {options.runs}")
+    for corner, files in found.items():
         held, fillin = zip(*(largest_tones(load(path), inputs) for path in files))
         held, fillin = np.array(held), np.array(fillin)
         table = np.column_stack([inputs, np.median(held, axis=0), np.min(held, axis=0), np.max(held, axis=0),

@@ -161,3 +161,22 @@ def test_saved_model_reads_back(tmp_path):
     model = Model(pair, windows, loop, 5e3, {"f_x_khz": 5.0})
     model.save(tmp_path / "model.json")
     assert load(tmp_path / "model.json").tones(199e3, 1e3) == pytest.approx(model.tones(199e3, 1e3), abs=1e-9)
+
+
+def test_sweep_takes_the_largest_product_below_the_band_and_never_the_input():
+    from model.bench import Model
+    from model.fillin import Channel, Edge, Loop, Window
+    from model.sweep import largest_tones
+    frequency = np.logspace(2, 6.5, 50)
+    loop = Loop(frequency, np.full(frequency.shape, 0.8 + 0j), np.full(frequency.shape, 10 + 0j))
+    pair = tuple(Channel(gm=(55e-6, 55e-6), edges=(Edge(16e-9, 2e-9, 15e-9, 12e-9), Edge(10.016e-6, 10.002e-6, 10.015e-6, 12e-9)),
+                         cross=(), kick=()) for _ in range(2))
+    windows = ([Window(2.5e-6, 7.5e-6, 0), Window(12.5e-6, 17.5e-6, 1)],
+               [Window(7.5e-6, 12.5e-6, 0), Window(17.5e-6, 2.5e-6, 1)])
+    model = Model(pair, windows, loop, 1e12, {})
+    held, fillin = largest_tones(model, [3e3, 97e3, 103e3, 130e3])
+    # an input below the band is no product, and neither is one with nothing within 5 kHz of 2 F_CH
+    assert np.isnan(held[0]) and np.isnan(held[3])
+    # inputs on either side of 2 F_CH land at 3 kHz through the same harmonic
+    assert held[1] == pytest.approx(held[2], abs=1e-6)
+    assert held[1] == pytest.approx(model.tones(97e3, 3e3)[0])
