@@ -1,12 +1,11 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import check_steps, comment_value, read_columns, read_time_points, tone_dbc, tran_max_step
-from measure.decks import check_drawn, cosim_links, inline, run_side_by_side, signoff_file, window_deck
+from measure import check_steps, read_columns, read_time_points, tone_dbc
+from measure.decks import inline, run_side_by_side, signoff_netlist, signoff_vdd, window_body, window_deck
 from measure.script import Parser, report, run, run_folder
 from model.bench import from_files, write_decks
 
@@ -34,19 +33,9 @@ def main():
     options = parser.parse_args()
 
     folder = run_folder()
-    header, netlist = signoff_file("SIGNOFF_HEADER"), signoff_file("SIGNOFF_NETLIST")
-    for cell in options.drawn:
-        check_drawn(netlist.read_text(errors="replace"), cell)
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not vdd:
-        raise ValueError("SIGNOFF_VDD is not set")
-    body_path = Path(options.body)
-    if not body_path.is_file():
-        raise ValueError(f"body {body_path} is missing")
-    body = body_path.read_text()
-    start = comment_value(body, "window_start")
-    body = cosim_links(inline(body), folder)
-    max_step = tran_max_step(body)
+    header, netlist = signoff_netlist(options.drawn)
+    vdd = signoff_vdd()
+    body, start, max_step = window_body(options.body, folder)
 
     (folder / "held.sp").write_text(window_deck("agree bench, the whole circuit with the selector held", header, netlist,
                                                 {"hold_level": 1}, body, "held", start))
@@ -58,7 +47,7 @@ def main():
     transistors = tone_dbc(data["time"], data["out"] - data["ref"], TONE, CARRIER, start, start + WINDOW, PRESENT)
     check_steps(read_time_points(folder / "held_steps.txt"), start, start + WINDOW, max_step)
 
-    model = from_files(folder, options.from_us * 1e-6, float(vdd))
+    model = from_files(folder, options.from_us * 1e-6, vdd)
     model.save(folder / "model.json")
     predicted, _ = model.tones(CARRIER, TONE)
     report({"error_db": predicted - transistors, "tone_model_dbc": predicted, "tone_transistors_dbc": transistors,

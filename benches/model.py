@@ -1,11 +1,10 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.decks import check_drawn, inline, run_side_by_side, signoff_file
+from measure.decks import inline, run_side_by_side, signoff_netlist, signoff_vdd
 from measure.script import Parser, report, run, run_folder
 from model.bench import from_files, write_decks
 
@@ -27,15 +26,11 @@ def main():
     options = parser.parse_args()
 
     folder = run_folder()
-    header, netlist = signoff_file("SIGNOFF_HEADER"), signoff_file("SIGNOFF_NETLIST")
-    for cell in options.drawn:
-        check_drawn(netlist.read_text(errors="replace"), cell)
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not vdd:
-        raise ValueError("SIGNOFF_VDD is not set")
+    header, netlist = signoff_netlist(options.drawn)
+    vdd = signoff_vdd()
 
     seconds = run_side_by_side(folder, write_decks(folder, header, netlist, inline))
-    model = from_files(folder, options.from_us * 1e-6, float(vdd))
+    model = from_files(folder, options.from_us * 1e-6, vdd)
     model.save(folder / "model.json")
 
     held, fillin = model.tones(199e3, 1e3)

@@ -4,8 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import check_steps, comment_value, read_columns, read_time_points, tone_dbc, tran_max_step
-from measure.decks import check_drawn, cosim_links, inline, run_side_by_side, signoff_file, window_deck
+from measure import check_steps, read_columns, read_time_points, tone_dbc
+from measure.decks import run_side_by_side, signoff_netlist, window_body, window_deck
 from measure.script import Parser, report, run, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,16 +39,8 @@ def main():
     options = parser.parse_args()
 
     folder = run_folder()
-    header, netlist = signoff_file("SIGNOFF_HEADER"), signoff_file("SIGNOFF_NETLIST")
-    for cell in options.drawn:
-        check_drawn(netlist.read_text(errors="replace"), cell)
-    body_path = Path(options.body)
-    if not body_path.is_file():
-        raise ValueError(f"body {body_path} is missing")
-    body = body_path.read_text()
-    start = comment_value(body, "window_start")
-    body = cosim_links(inline(body), folder)
-    max_step = tran_max_step(body)
+    header, netlist = signoff_netlist(options.drawn)
+    body, start, max_step = window_body(options.body, folder)
 
     for mode in MODES:
         title = f"tone bench, selector {'held' if MODES[mode] else 'in fill-in'}"

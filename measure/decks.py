@@ -3,7 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from .tone import steps_control
+from .spice import comment_value
+from .tone import steps_control, tran_max_step
 
 ROOT = Path(__file__).resolve().parents[1]
 SIM_ARGS = re.compile(r'sim_args\s*=\s*\[\s*"([^"]+)"', re.I)
@@ -111,3 +112,31 @@ def run_side_by_side(folder, names):
         if errors:
             raise ValueError(f"{name} run: {errors[0]}")
     return seconds
+
+
+def signoff_netlist(drawn):
+    """$SIGNOFF_HEADER and $SIGNOFF_NETLIST, failing unless the netlist holds each drawn cell's extraction."""
+    header, netlist = signoff_file("SIGNOFF_HEADER"), signoff_file("SIGNOFF_NETLIST")
+    for cell in drawn:
+        check_drawn(netlist.read_text(errors="replace"), cell)
+    return header, netlist
+
+
+def signoff_vdd():
+    """The corner's supply that signoff names in SIGNOFF_VDD."""
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise ValueError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def window_body(path, folder):
+    """A body in the tone bench's form, read in with its includes and co-simulation links, its window
+    start and its .tran line's maximum step."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"body {path} is missing")
+    body = path.read_text()
+    start = comment_value(body, "window_start")
+    body = cosim_links(inline(body), folder)
+    return body, start, tran_max_step(body)

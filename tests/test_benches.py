@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
+from measure import decks
 
 STEP = 50e-9
 PERIOD = 20e-6
@@ -237,7 +238,7 @@ def test_cosim_file_is_linked_in_lower_case(ngspice, tmp_path):
     subprocess.run(["iverilog", "-g2012", "-o", str(build / "Divider.vvp"), str(CASES / "divider.v")], check=True)
 
     tone = tone_module()
-    deck = tone.cosim_links((CASES / "cosim.sp").read_text().replace("$VVP", str(build / "Divider.vvp")), folder)
+    deck = decks.cosim_links((CASES / "cosim.sp").read_text().replace("$VVP", str(build / "Divider.vvp")), folder)
     assert 'sim_args=["./divider.vvp"]' in deck
     assert (folder / "divider.vvp").resolve() == build / "Divider.vvp"
 
@@ -248,7 +249,7 @@ def test_cosim_file_is_linked_in_lower_case(ngspice, tmp_path):
     assert np.diff(rising_edges(data["time"], data["ch1"], 0)) == pytest.approx(PERIOD, abs=20e-9)
 
     with pytest.raises(ValueError, match="missing"):
-        tone.cosim_links('.model x d_cosim sim_args=["/absent/Divider.vvp"]', folder)
+        decks.cosim_links('.model x d_cosim sim_args=["/absent/Divider.vvp"]', folder)
 
 
 def tone_module():
@@ -269,16 +270,16 @@ C0 intp vss 3.1f
 
 def test_drawn_core_is_accepted_only_flat():
     tone = tone_module()
-    tone.check_drawn(".subckt other a b\n.ends\n" + FLAT_CORE, "fillin_core")
+    decks.check_drawn(".subckt other a b\n.ends\n" + FLAT_CORE, "fillin_core")
 
     schematic = FLAT_CORE.replace("X1 intp s1 c1p vss sg13_hv_nmos w=2u l=0.45u",
                                   "xa1 a1p a1n o1p o1n o1p o1n ib1 vdd vss aux_ota")
     with pytest.raises(ValueError, match="schematic"):
-        tone.check_drawn(schematic, "fillin_core")
+        decks.check_drawn(schematic, "fillin_core")
     with pytest.raises(ValueError, match="does not define"):
-        tone.check_drawn(FLAT_CORE, "amp_core")
+        decks.check_drawn(FLAT_CORE, "amp_core")
     with pytest.raises(ValueError, match="no devices"):
-        tone.check_drawn(".subckt fillin_core a b\nC0 a b 1f\n.ends\n", "fillin_core")
+        decks.check_drawn(".subckt fillin_core a b\nC0 a b 1f\n.ends\n", "fillin_core")
 
 
 def test_tone_drawn_cell_missing_fails(tmp_path):
