@@ -138,7 +138,7 @@ The first landing was reviewed against its own results, and the plan's layout, m
      - Row core_offset (8 samples at typ, as the locked row draws them) and the project's row core_offset_corners (the same 8 samples at slow and fast), in the configuration of the drawn core.
    * - The CPU budget does not close once the extracted core and the remaining benches are added.
      - serious
-     - core_offset is one short copy of the core, and the core bench runs 55 us. The offset bench runs 250 us and the amp bench 700 us, trtol is restored, and the buffer's transient operating point runs 60 us. The CI run of commit 7ce6580 took 30.2 minutes and 217 core-minutes, with each tone run at 10.9 to 15.7 minutes, and the CI runs of this round have taken 23.6 to 34.2 minutes and 167 to 247 core-minutes; the budget is not met and stays on the pending list.
+     - core_offset is one short copy of the core, and the model bench, which took over the core bench's figures, runs 127.6 us of one copy. The offset bench runs 250 us and the amp bench 700 us, trtol is restored, and the buffer's transient operating point runs 60 us. The CI run of commit 7ce6580 took 30.2 minutes and 217 core-minutes, with each tone run at 10.9 to 15.7 minutes, and the CI runs of this round have taken 23.6 to 34.2 minutes and 167 to 247 core-minutes; the budget is not met and stays on the pending list.
      - Bench times and CI's wall time in the design failure notes.
 
 Fourth review
@@ -161,7 +161,7 @@ The drawn core was reviewed against its netlists, its extraction and its runs, a
    * - 16. The tone bench's step check read the grid after linearize, always 10 ns, so it could not fail, and the floor case stepped at 10 ns without xtrtol.
      - serious
      - The tone deck writes the simulator's own time points from the window start after its run, and the bench fails where a step reaching into the window exceeds the maximum of its .tran line. The floor case runs the tone bench's settings (steps of up to 50 ns written on a 10 ns grid, reltol 1e-3, Gear, xtrtol 7) and applies the same check. The agree bench uses the same check.
-     - The step check's tests and the floor test in ``tests/``. Runs of the tone bench at 10 ns steps at slow and fast, against its 50 ns figures, in the design failure notes (Bench times).
+     - The step check's tests and the floor test in ``tests/`` (the floor case reads -130.3 dBc). Runs of the tone bench at 10 ns steps at slow and fast moved the fill-in gain by 0.005 and 0.14 dB against a tenth of the margin of 1.22 dB (design failure notes, Bench times).
    * - 17. The headroom bench at fast with vcm 1.0 V, and at fast with 3.0 V, finds no operating point, so the common-mode range is not crossed.
      - moderate
      - Planned: the headroom bench gets the transient operating-point fallback, and sat_margin runs at both ends of the common-mode range.

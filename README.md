@@ -34,16 +34,28 @@ sawfill-senseamp is a chopper-stabilized current-sense amplifier macro on IHP SG
 | ref | input | analog | reference at the input common mode, return of the gain network |
 | out | output | analog | ref + 10 (inp - ref) into 20 pF |
 
-The sequencer (rtl/sequencer.sv) takes the 200 kHz bench clock, en and hold, and drives ch1, ch2, sel, rst and ready. In the benches it runs inside ngspice through d_cosim and Icarus, with its outputs bridged at vlogic through the output resistance of a standard cell.
+The sequencer (rtl/sequencer.sv) takes the 200 kHz bench clock, en and hold, and drives ch1, ch2, sel, rst and ready. In the benches it runs inside ngspice through d_cosim and Icarus, with its outputs bridged at vlogic through the output resistance of a standard cell. flow/run.py takes it through the kit's stock OpenROAD flow (ORFS) on ihp-sg13g2 with the slow and fast Liberty corners, and times the routed design at each corner alone with a 5% derate. Routed, it is 64 standard cells (15 flip-flops) and 617 fill cells in a core of 3402 um2 on a die of 9090 um2.
+
+## Model
+
+The model (model/fillin.py) writes the auxiliary path's current into the integrator as Gm e(t) w(t), with e the error at the pins and w a weight that repeats every chopping period. Each imperfection is a piece of w: each channel's chopping edge (its input chopper's gap, which holds the old sign, the output chopper's overlap and the exponential settling after them), each channel's Gm in each chopper state over its own selector windows, whose lengths come from the drivers, the loss at each window's start (the selector step and the multiplexer's charge), and the loss of the selected channel at the other channel's chopping edges. The input kickback is a second weight on the pins' own voltage. A tone at f_t from an input at f_in comes from the Fourier coefficients of w at the harmonics that land there, through the offset-correction loop's transfer f_x / (f_x + j f_t) for what a channel makes, and through the closed loop as an input for the kickback. For a delay of 1 ns at 20 kHz it gives the pulse model's 20 log(4 T_delay F_CH) = -81.9 dB (Rooijers et al., Section II).
+
+The model bench (benches/model.py) takes every parameter from simulations at the corner and mismatch sample that signoff gives. One copy of the drawn core's extraction, with its drivers and the integrator's transistor input, runs for 127.6 us while the sense source reverses once and the selector runs fill-in, holds channel 1 and runs fill-in again (benches/model_core.sp). Losses are read from the integrating capacitors' voltage, as the part that changes sign with the input. A second deck (benches/model_blocks.sp) gives gm1, Gm_cor, Cint, the main path's closed-loop error and gain against frequency, and one channel's noise at F_CH with the choppers static. The crossover is f_x = Gm_aux Gm_cor / (2 pi Cint gm1). The bench also prints the core's figures (tau_held_ns, kickback_ns, the selector's gap, skew and handover, the dummy's ratio, each channel's Gm and offset). The agree bench (benches/agree.py) runs the whole circuit with the selector held at 105 kHz beside the model's own decks, and compares the 5 kHz tones.
 
 ## Results
 
-The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below is from one run: `bash .ci/run` on a clean clone of commit 7ce6580 with an empty HOME, which took 30.2 minutes of wall time and 217 minutes of CPU on 8 cores. Its `signoff run signoff/senseamp.toml` ended SIGNOFF OPEN with 23 of 28 rows met and the other five on the pending list, and `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS. The CI run of commit 3ea83a2, a commit of an earlier try with the same cells and decks that did not land (Design failures and open limits, Bench times), gave the same figures. The last column says whether the bench's deck held the drawn core's extraction (capacitance only) or the schematic; signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis. The buffer and noise benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
+The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below is from one run: `bash .ci/run` on a clean clone of commit 453c80d with an empty HOME, which took 44.6 minutes of wall time and 299 minutes of CPU on 8 cores. Both `signoff run signoff/senseamp.toml` and `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS, with every binding row met and all four planted faults caught. Three stretch rows are printed: offset_stretch is met, and tone_dbc and the project's fillin_101 are missed (below). The last column says what the figure comes from: the drawn core's extraction (capacitance only), the schematic, the model (whose parameters come from the extraction), or the RTL. signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis. The buffer and noise benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
 
-| Row | Limit | typ | slow | fast | Netlist |
+| Row | Limit | typ | slow | fast | From |
 |---|---|---|---|---|---|
-| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz (function_typ, function_corners) | at least 20 dB | 31.7 dB | 32.2 dB | 32.2 dB | extracted core |
-| 1 kHz tone, selector held / fill-in | | -46.5 / -78.1 dBc | -44.3 / -76.5 dBc | -48.6 / -80.7 dBc | extracted core |
+| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz, model over 8 seeds (fillin_suppression) | at least 20 dB | 31.98 to 37.20 dB | 31.92 to 40.46 dB | 32.45 to 36.12 dB | model |
+| fill-in gain on the same tone, transistors (function_typ, function_corners) | at least 20 dB | 31.7 dB | 32.2 dB | 32.2 dB | extracted core |
+| 1 kHz tone, selector held / fill-in, transistors | | -46.5 / -78.1 dBc | -44.3 / -76.5 dBc | -48.6 / -80.7 dBc | extracted core |
+| 1 kHz tone, selector held / fill-in, model without mismatch | | -46.6 / -81.5 dBc | -44.6 / -81.3 dBc | -48.7 / -83.3 dBc | model |
+| 1 kHz tone with fill-in over 8 seeds (stretch row tone_dbc) | at most -80 dBc | -83.7 to -79.3 dBc | -84.9 to -77.3 dBc | -84.7 to -81.7 dBc | model, 4 of 24 missed |
+| model less transistors, 5 kHz tone from 105 kHz, selector held (model_agreement) | within 3 dB | -0.35 dB | -0.34 dB | -0.32 dB | model and extracted core |
+| 5 kHz tone at 105 kHz, held, model / transistors | | -55.2 / -54.9 dBc | -55.4 / -55.0 dBc | -55.7 / -55.4 dBc | model and extracted core |
+| fill-in gain at 101 kHz over 8 seeds, fill-in no worse than held (stretch row fillin_101) | at least 0 dB | -11.6 to 12.9 dB | -13.2 to 16.5 dB | -9.5 to 11.0 dB | model, 18 of 24 missed |
 | input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -4.64 to -1.21 uV | -5.39 to -1.53 uV | -3.46 to -0.52 uV | extracted core |
 | core's own input-referred offset over 8 seeds (core_offset at typ, core_offset_corners at slow and fast, in the drawn core's sign-off) | within 100 uV | -4.12 to -1.99 uV | -3.45 to -1.21 uV | -4.85 to -2.66 uV | extracted core |
 | unity-gain buffer phase margin (buffer_pm) | at least 55 deg | 64.6 deg | 65.7 deg | 61.8 deg | extracted core |
@@ -55,12 +67,16 @@ The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and
 | input white noise, estimate (noise) | at most 60 nV/rtHz | 36.8 | 34.4 | 39.1 | extracted core |
 | bias start-up (startup) | at most 50 us | 0.26 us | 0.24 us | 0.31 us | schematic (the bias is not drawn) |
 | least vds - vdsat in the signal path (sat_margin) | at least 100 mV | 149.1 mV | 129.3 mV | 135.9 mV | schematic by design (the bench probes devices) |
-| selector break-before-make gap (selector_gap, selector_gap_max) | 5 to 20 ns | 13.0 to 14.2 ns | 13.0 to 14.0 ns | 14.1 to 15.7 ns | extracted core, the core bench |
-| selector skew between the channels (selector_skew) | at most 10 ns | 0.69 ns | 2.12 ns | 0.73 ns | extracted core |
+| selector break-before-make gap (selector_gap, selector_gap_max) | 5 to 20 ns | 13.2 to 14.7 ns | 12.8 to 14.4 ns | 14.2 to 15.8 ns | extracted core, the model bench's run |
+| selector skew between the channels (selector_skew) | at most 10 ns | 1.25 ns | 2.78 ns | 0.76 ns | extracted core, the model bench's run |
+| handover skew on the shared edge (handover) | at most 0.5 ns | 0.0005 ns | 0.0006 ns | 0.0005 ns | extracted core, the model bench's run |
+| dummy load against the integrator's input (dummy_match) | 0.9 to 1.1 | 0.990 | 0.971 | 0.981 | extracted core, the model bench's run |
 | auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop (aux_cmfb_pm, int_cmfb_pm, int_pm, aux_loop_pm) | at least 45, 45, 55 and 55 deg | 56.5, 86.2, 86.7 and 87.0 deg | 62.3, 99.2, 87.0 and 87.8 deg | 51.3, 73.2, 86.3 and 85.6 deg | the offset-correction loop's copy on the extracted core, the others on the cells; f_x of 5.37, 3.30 and 9.49 kHz |
 | sequencer bench and reset test (seq_bench, seq_reset) | 0 | 0 failures, 0 unknown outputs | | | RTL |
+| sequencer setup and hold slack at slow and fast with a 5% derate, worse corner (seq_setup_slack, seq_hold_slack) | at least 0 | 49.17 ns, 0.130 ns | | | routed sequencer (ORFS) |
+| sequencer routing violations (seq_route) | 0 | 0 | | | routed sequencer (ORFS) |
 
-The core bench in the same run gave tau_held of 38.8, 41.6 and 36.5 ns and an input kickback of 0.66, 0.69 and 0.68 ns at typ, slow and fast. The whole-circuit tone, amp and core benches at every corner run in CI on the extracted core. Outside CI, each block's shortest bench was run once at the four crossings of the specification's ranges (slow and hot, fast and hot at 3.0 V, and ss or ff devices with the other passives), and every one met its limits; the table of those runs is in Design failures and open limits, Crossings of the specification's ranges. Open items are in signoff/pending.
+The model bench in the same run, without mismatch, read tau_held of 38.9, 41.8 and 36.6 ns, an input kickback of 0.60, 0.58 and 0.59 ns, a mean loss at the selector edges of 0.65, 0.80 and 0.60 ns, and f_x of 5.37, 3.30 and 9.49 kHz at typ, slow and fast; the model's crossover agrees with the loops bench's to the printed digit. The model's held tones agree with the tone bench's within 0.3 dB, but its fill-in tone reads 2.6 to 4.8 dB below the transistors'. The model holds neither the main path's own product nor the clock's coupling into it, and what makes up the gap has not been run down. The stretch row tone_dbc therefore reads optimistically; on the transistors the fill-in tone is -78.1, -76.5 and -80.7 dBc (Design failures and open limits, The model against the transistors). Over the mismatch seeds the channels' Gm differ by up to 5.7%, because each channel's tail has its own bias chain, and fill-in is then up to 13 dB worse than held for inputs at 2 F_CH + 1 kHz (Design failures and open limits, Gm mismatch between the channels). The whole-circuit tone, agree and amp benches at every corner run in CI on the extracted core. Outside CI, each block's shortest bench was run once at the four crossings of the specification's ranges (slow and hot, fast and hot at 3.0 V, and ss or ff devices with the other passives), and every one met its limits; the table of those runs is in Design failures and open limits, Crossings of the specification's ranges. Open items are in signoff/pending.
 
 ## Layout
 
@@ -70,7 +86,7 @@ fillin_core is drawn by layout/fillin_core.py, which places the kit's PCells (ge
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the project's machines, with ngspice 45, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which also names every part not built yet.
+The project needs `signoff`, the sign-off command installed on the project's machines, with ngspice 45, Icarus Verilog, KLayout, Yosys, OpenROAD with ORFS in $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which also names every part not built yet.
 
 On a fresh machine, two commands do all the set-up and the work:
 
@@ -79,7 +95,7 @@ make typ     # the whole circuit at the typical corner
 make test    # the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`make corners` runs every bench at every corner with the mismatch set, `make wake` the wake-up bench at each corner, `make core` the layout of fillin_core, its own sign-off (DRC, LVS, extraction and the core offset over the mismatch set) and the core bench at each corner, and `make tables` the gm/ID and switch tables of sizing/ into build/sizing/. `make layout-png` redraws doc/fillin_core_layout.png from the layout. CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
+`make corners` runs every bench at every corner with the mismatch set, `make wake` the wake-up bench at each corner, `make core` the layout of fillin_core and its own sign-off (DRC, LVS, extraction and the core offset over the mismatch set), `make model` the model bench at each corner with the 8 mismatch samples and then the largest intermodulation tone below 5 kHz against input frequency from 1 to 400 kHz, held and with fill-in, with the samples' spread, into build/model/imd_CORNER.csv, `make flow` the sequencer through ORFS into build/flow/, and `make tables` the gm/ID and switch tables of sizing/ into build/sizing/. `make layout-png` redraws doc/fillin_core_layout.png from the layout. CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 
 ## Layout of the repository
 
@@ -88,9 +104,11 @@ make test    # the pytest tests and signoff run on every configuration in signof
 | cells/ | one SPICE subcircuit a block, and the levels fillin_core, amp_core and senseamp that join them |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, the command benches and their scripts |
-| measure/ | the measurement code (DFT, period averages, settling, loop gain, equivalent widths) |
+| measure/ | the measurement code (DFT, step check, period averages, settling, loop gain, equivalent widths) and the composition of command benches' decks |
+| model/ | the model of the fill-in path, its parameters from the core's run, and the input-frequency sweep |
+| flow/ | the sequencer's ORFS configuration, SDC and flow script, and its report parsing |
 | layout/ | the gdstk script that draws fillin_core from placement and wiring tables, and its picture's generator |
 | sizing/ | the gm/ID and switch table sweeps |
 | signoff/ | the configurations of the whole macro and of the drawn core, the copies of the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table and the design failure notes |
+| doc/ | the design review tables and the design failure notes |

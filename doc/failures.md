@@ -28,7 +28,7 @@ At reltol 1e-5 with gear integration, one tone run (1.25 ms at a step of at most
 | reltol 1e-4, step at most 50 ns, with a breakpoint every 10 ns in the window only | 480 s (465 s slow, 469 s fast) | 25.64 dB | rejected: ngspice restarts at first order at every breakpoint, and the figure moved by 2 dB |
 | reltol 1e-3, step at most 10 ns | 397 s on a lightly loaded machine | 27.77 dB | kept |
 
-Each convergence record below is one netlist run at the bench's own reltol and again at ten times tighter tolerance, with everything else equal. The tone bench runs at reltol 1e-3: at typ it read 27.774 dB, against 27.663 dB at reltol 1e-4 in the CI run of 3a328bc, so it moved by 0.11 dB against a tenth of the margin of 0.77 dB. The simulator-floor test runs the tone bench's settings and reads -124 dBc at reltol 1e-3. The rows below are the earlier steps, from 1e-4 to 1e-5:
+Each convergence record below is one netlist run at the bench's own reltol and again at ten times tighter tolerance, with everything else equal. The tone bench runs at reltol 1e-3: at typ it read 27.774 dB, against 27.663 dB at reltol 1e-4 in the CI run of 3a328bc, so it moved by 0.11 dB against a tenth of the margin of 0.77 dB. The simulator-floor test then read -124 dBc at reltol 1e-3 with 10 ns steps and without xtrtol; it now runs the tone bench's own settings (steps of up to 50 ns written on a 10 ns grid, reltol 1e-3, Gear, xtrtol 7) with the same check of the simulator's own steps, and reads -130.3 dBc (`ngspice -b tests/cases/floor.sp`, commit 1ac3b70). The rows below are the earlier steps, from 1e-4 to 1e-5:
 
 | Bench, corner | Figure | reltol 1e-4 | reltol 1e-5 | Moved | Tenth of the margin |
 |---|---|---|---|---|---|
@@ -98,6 +98,32 @@ One run of `bash .ci/run` on a clean clone of commit 3ea83a2 with an empty HOME 
 The runs add up to about 282 minutes against 247 minutes of CPU, since eight runs side by side share the machine's memory and caches. The CI run of commit 4e7e85a, an hour earlier on the same machine, held the same decks except core_offset_corners and core_offset's step limit, gave the same figures, and took 1416 s of wall time and 167 minutes of CPU: each of its runs was 1.2 to 1.6 times shorter (tone held 604 to 620 s, fill-in 840 to 865 s, offset 112 to 122 s, amp 424 to 441 s), so the same machine varies by that much from run to run. Both machines of this round's runs were faster than that of the round before, whose CI run of 9d12f4a took 3519 s (tone held about 1410 s and amp about 1020 s on the same decks). Against the plan's budget (Verification: about 200 core-minutes and 30 minutes of wall time on 8 cores, no single run over 10 minutes), the run of 3ea83a2 misses all three: 247 core-minutes, 34.2 minutes, and each tone run 12.5 to 17.0 minutes (amp 8.9 minutes, the longest of the rest). On a machine of the same kind 2 to 4 times slower, as the plan warns of, the same run would take about 70 to 140 minutes of wall time, the upper end past the 120 minutes at which a CI run does not land. The plan's own reduction, the model bench taking over the core bench's figures, comes with the model. The budget stays on the pending list.
 
 The CI run of commit 7ce6580, which holds these decks, took 1815 s (30.2 minutes) of wall time and 217 minutes of CPU on 8 cores, with the same figures for every row of both sign-offs. Its runs, timed the same way: tone held 655 to 700 s and fill-in 928 to 939 s, offset 125 to 145 s, core_offset and core_offset_corners 96 to 121 s (the drawn core's rows 330 s in all), amp 444 to 451 s, core 351 to 495 s, loops 284 to 386 s, noise 36 to 343 s and buffer 14 to 181 s.
+
+The tone bench now checks the simulator's own steps inside its window. Its 50 ns setting was run against 10 ns steps at slow and fast on the cells of 7ce6580 (`signoff sim` on a scratch configuration whose tone body differs from the bench's only in `.tran 10n 1.5m 0 10n`); the largest step inside each window was 10.0 ns, and the runs took 928 and 1215 s of CPU at slow and 959 and 1175 s at fast (held and fill-in) on a shared machine:
+
+| Corner | Figure | 50 ns (CI run of 7ce6580) | 10 ns | Moved | Tenth of the margin |
+|---|---|---|---|---|---|
+| slow | fillin_gain_db | 32.23 dB | 32.235 dB | 0.005 dB | 1.22 dB |
+| slow | tone_held_dbc / tone_fillin_dbc | -44.3 / -76.5 dBc | -44.281 / -76.516 dBc | 0.02 / 0.02 dB | |
+| fast | fillin_gain_db | 32.17 dB | 32.307 dB | 0.14 dB | 1.22 dB |
+| fast | tone_held_dbc / tone_fillin_dbc | -48.6 / -80.7 dBc | -48.557 / -80.864 dBc | 0.04 / 0.16 dB | |
+
+The CI run of commit 453c80d, the first with the model, agree and flow benches and without the core bench, took 2675 s (44.6 minutes) of wall time and 299 minutes of CPU (user and system, from `/usr/bin/time` around the whole run) on 8 cores. The drawn core's sign-off took about 330 s. The macro's rows took 1972 s and its three faults 293 s more, the narrow-pair fault's three model runs among them. The tone, agree and model benches started first, as the locked file now lists them. Each run is timed from its command line to the last file of its run folder, with eight runs side by side, and the bench's own figures give the CPU of its ngspice runs:
+
+| Bench | Simulated | Netlist | Runs | Each run | All runs | CPU of the ngspice runs |
+|---|---|---|---|---|---|---|
+| tone, held and fill-in side by side | 1.5 ms each | extracted | 3 of two | 964 to 978 s | 48.6 min | held 471 to 482 s, fill-in 709 to 720 s |
+| model, core and blocks side by side | 127.6 us of one core, operating points, AC and .noise | extracted core | 27 | 119 to 239 s | 70.7 min | core 116 to 169 s, blocks 4 to 7 s |
+| offset | 0.25 ms | extracted | 24 | 134 to 170 s | 61.0 min | |
+| agree, whole circuit beside the model's decks | 1.1 ms held, and the model's runs | extracted | 3 of three | 549 to 573 s | 28.1 min | held 364 to 370 s, model core 132 to 149 s |
+| amp | 0.7 ms | extracted | 3 | 372 to 382 s | 18.9 min | |
+| loops | operating points and AC | one copy extracted | 3 | 215 to 313 s | 12.4 min | |
+| noise, buffer | operating point, .noise and AC | extracted | 6 | 17 to 250 s | 8.3 min | |
+| core_offset and core_offset_corners (fillin_core) | 111 us, one core | extracted | 24 | 86 to 110 s | 40.2 min | |
+| seq_flow | ORFS to a routed sequencer, timing at slow and fast | RTL | 1 | 64 s | 1.1 min | |
+| startup, headroom, pd, seq_tb | | schematic or RTL | 8 | 18 s or less | 0.9 min | |
+
+Against the plan's budget of about 50 minutes on 8 cores, the run took 44.6 minutes; on a machine of the same kind twice as slow it would take about 90 minutes, and four times as slow about 180, past the 120 minutes at which a CI run does not land. The 30-minute aim is out of reach with the model and agree benches (design review, finding 28), and each tone run is 16 minutes of wall time against the plan's 10 for a single run.
 
 ### Where the time goes
 
@@ -290,3 +316,57 @@ The same slow decay is what shortens the bench now. Past about 150 us from enabl
 The new reading agrees with the settled value of the long run within 0.04 uV, and differs from the old reading by at most 0.56 uV (sample 5), which was the old bench's own error, against a tenth of the stretch margin of about 1.7 uV. Windows from 120 us and 100 us read sample 3 0.07 and 0.20 uV off, so the fit starts at 160 us. Sample 6 stopped near the node ref 1.2 us after enable. The pulse train that holds the step to 12.5 ns through the supply ramp ended at 13 us. It now runs to 20 us, and the 320 us bench at slow with 6 samples then read samples 1 to 5 as the long run did (to 0.001 uV) and sample 6 as -5.351 uV, in 400 s of CPU a run with twelve runs side by side (`signoff sim signoff/senseamp.toml offset --corner slow --samples 6`).
 
 The fit window was then moved to 110 to 250 us, and the bench ends at 250 us, since the period means are geometric from about 100 us on at every corner (ratio 0.49 at typ, 0.27 at fast, 0.63 to 0.65 at slow). The same records fitted over the new window read every sample of the 600 us run at slow within 0.27 uV of its settled value (sample 5, -3.650 against -3.380 uV, next sample 3 at 0.09 uV), and every sample of the CI run of 9d12f4a at all three corners within 0.23 uV of that run's reading, against a tenth of the stretch margin of about 1.7 uV. The new bench's figures are in the CI run listed under Bench times.
+
+## The model's run of the core
+
+The model bench runs one copy of the drawn core with its drivers into the integrator's transistor input for 127.6 us. The sense source reverses once, at 87.6 us, and the selector runs fill-in, holds channel 1 and runs fill-in again, so every edge of one polarity has a twin of the other polarity a whole number of chopping periods later. A loss at an edge is read from the straight lines of the integrating capacitors' voltage before and after the edge, and only the part that scales with the signal is kept. Three things went wrong on the way, each in a `signoff sim` run of the model's deck at typ on the extracted core, on the cells of commit 0f20cfa, before the deck was committed:
+
+| Attempt | What it read | Cause | Fix |
+|---|---|---|---|
+| twins alone, one fill-in period at each polarity | the selector-edge width of one phase read 0.69 and 0.94 ns from two edges 20 us apart, the same at reltol 1e-4 and 1e-5 (within 0.003 ns) | what does not scale with the signal (about 120 to 140 uV of the capacitors' voltage a selector edge) moves by up to 1.3 uV over the 74 mV that the integrator drifts in a period | fill-in runs two periods at +vd, so each selector edge comes at two levels of one polarity, and the width is fitted together with a term in the integrator's level |
+| the first selector edge, 3.5 us after the integrator's reset is released | -84.5 uV against -118.5 uV at the same phase 20 us later | the core and the integrator still settling | the record is read from 21 us on, and fill-in at +vd runs from 22.5 to 62.5 us |
+| mismatch samples 1 and 2 at typ | selector-edge widths of 24 and 26 ns, and later "the edges are all of one polarity" | the integrator's output also holds its input nodes' voltage, about 20 kOhm times the current, which steps at every change of channel; with a Gm mismatch of 4% that step no longer cancels between twins (20 kOhm times 30 pF times 4% is about 24 ns). The channels' unchopped offsets (2 to 3 mV) exceed the 2 mV test signal, so the slope's sign does not give the input's polarity | the losses are read on the capacitors' own voltage, the output plus the input nodes' difference, and the polarity comes from the timeline; the same samples then read 0.58 and 0.57 ns |
+
+The final deck at reltol 1e-4 against the same deck at reltol 1e-5, at typ without mismatch (114 and 176 s of CPU), with the small-signal blocks of the same run:
+
+| Figure | reltol 1e-4 | reltol 1e-5 | Moved | Tenth of the margin |
+|---|---|---|---|---|
+| fillin_gain_db | 34.857 dB | 34.911 dB | 0.054 dB | 1.49 dB |
+| tone_held_dbc | -46.641 dBc | -46.637 dBc | 0.003 dB | |
+| tone_fillin_dbc | -81.498 dBc | -81.549 dBc | 0.051 dB | |
+| held 5 kHz tone at 105 kHz (the agree bench's model half) | -55.215 dBc | -55.209 dBc | 0.006 dB | 0.3 dB |
+| tau_held_ns, step_ns, kickback_ns, cross_ns | 38.92, 0.652, 0.598, 0.398 | 38.94, 0.650, 0.599, 0.393 | at most 0.02 ns | |
+| gap_ns, gap_max_ns, sel_skew_ns | 13.153, 14.695, 1.245 | 13.149, 14.686, 1.237 | at most 0.009 ns | 0.82, 0.53, 0.88 ns |
+| dummy_ratio, gm_mismatch_pct | 0.9904, 0.0001 | 0.9904, 0.0005 | | |
+
+The crossover is f_x = Gm_aux Gm_cor / (2 pi Cint gm1), with Gm_aux from the core's run, Gm_cor and gm1 from the small-signal deck of the blocks alone, and Cint from one integrating capacitor. It read 5.368, 3.30 and 9.49 kHz at typ, slow and fast (`make model`, commit 92bfd95, without mismatch), against 5.37, 3.30 and 9.49 kHz from the loops bench, which closes the offset-correction loop through the whole amplifier (CI run of 7ce6580).
+
+The planted fault integrator_pair_narrow, applied to a copy of the project at commit d907d2d, moved the model bench at typ to dummy_ratio 0.661 (against 0.990), step_ns 1.41 (0.65) and tau_held_ns 50.4 (38.9), so row dummy_match catches it.
+
+## The model against the transistors
+
+The model's held tones agree with the tone bench's within 0.3 dB, while its fill-in tone reads 2.6 to 4.8 dB below the tone bench's. The model's figures are from `make model` on commit 92bfd95 without mismatch, the tone bench's from the CI run of 7ce6580 (the cells are the same):
+
+| Corner | Held, model | Held, tone bench | Fill-in, model | Fill-in, tone bench | Fill-in gain, model | Fill-in gain, tone bench |
+|---|---|---|---|---|---|---|
+| typ | -46.64 dBc | -46.5 dBc | -81.50 dBc | -78.1 dBc | 34.86 dB | 31.7 dB |
+| slow | -44.55 | -44.3 | -81.30 | -76.5 | 36.75 | 32.2 |
+| fast | -48.72 | -48.6 | -83.33 | -80.7 | 34.61 | 32.2 |
+
+At typ the model's fill-in tone is made of the kickback, which alone would read -77.0 dBc, and the channels' own losses, which alone would read -84.6 dBc. The losses at the selector edges (0.14 to 1.17 ns, larger in one chopper state than the other) sit half a 200 kHz period from the chopping edges, so they partly cancel the kickback and the losses at the other channel's chopping edges (0.34 to 0.51 ns). The tone bench's run with the integrator held in reset read -75.3 dBc (What makes up the fill-in residual), 0.65 ns at 4 F_CH outside the integrator, of which the model holds the kickback's 0.60 ns. The rest, which the runs behind that note did not separate (the main path's own product, clock coupling into it), is not in the model. Whether it makes up the gap between the two fill-in tones was not run down; the model's residual at typ is about 0.35 ns at 4 F_CH against the tone bench's 0.50 ns. The specification's fill-in row is the model's, and every sample of it is met with at least 11.9 dB to spare. The stretch row tone_dbc reads the model's optimistic fill-in tone, so its figure is noted beside the tone bench's in the README.
+
+The agree bench compares the held 5 kHz tone at 105 kHz, which the transistors and the model read as -54.864 and -55.215 dBc at typ (error -0.35 dB, `signoff sim signoff/senseamp.toml agree --corner typ`, commit 2ac4aaf). The transistor run's window opens at 0.3 ms. A run of the same deck to 2 ms at slow, the corner that settles slowest, read the tone from several window starts, with the tail as the output's mean over the first 200 us of the window less its settled mean over 1.2 to 2.0 ms (-16.5 uV), against a tenth of the 290 uV tone:
+
+| Window start | 5 kHz tone | Moved against the window from 1.2 ms | Tail over 20 us | Tail over 200 us |
+|---|---|---|---|---|
+| 0.15 ms | -54.90 dBc | 0.10 dB | 267 uV | 76 uV |
+| 0.20 ms | -54.78 dBc | 0.22 dB | 92 uV | 26 uV |
+| 0.25 ms | -55.01 dBc | 0.01 dB | 33.5 uV | 9.1 uV |
+| 0.30 ms | -55.02 dBc | 0.03 dB | 10.9 uV | 3.1 uV |
+| 0.50 ms | -55.00 dBc | 0 | 0.05 uV | 0.01 uV |
+
+At typ and fast the tail at 0.3 ms was 1.7 and 2.0 uV. The deck with steps of at most 10 ns read -54.873 dBc at typ against -54.864 dBc at 50 ns, 0.009 dB against a tenth of the 3 dB margin (693 s of CPU against 341 s). These runs were made with a scratch command bench of the same deck on the cells of 0f20cfa.
+
+## Gm mismatch between the channels
+
+Over the 8 mismatch samples the model reads the channels' Gm mismatch as -4.4 to 4.1% at typ, -5.7 to 5.0% at slow and -3.3 to 3.2% at fast, and the fill-in gain at 2 F_CH + 1 kHz (101 kHz) as -11.6, -13.2 and -9.5 dB at worst (`make model`, commit 92bfd95). Fill-in is then worse than held there, as the design review's finding 31 found on the transistors (fill-in 11 dB worse with two samples at typ), and the project's stretch row fillin_101 misses at 18 of its 24 samples. Each channel's tail comes from its own bias chain. The fix, both tails mirrored from one reference branch through a pair of large devices drawn common-centroid, belongs to the core's redraw and is not made yet.
