@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 from measure import read_columns
-from measure.decks import run_side_by_side
 
 from .fillin import (Channel, Edge, Loop, Window, crossover, fillin_weight, held_weight, pins_weight, tone_dbc,
                      white_noise, window_offset)

@@ -18,7 +18,7 @@ weight p(t) on the pins, and passes through the closed loop as an input does.
 """
 import cmath
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
