@@ -237,7 +237,6 @@ def test_cosim_file_is_linked_in_lower_case(ngspice, tmp_path):
     folder.mkdir()
     subprocess.run(["iverilog", "-g2012", "-o", str(build / "Divider.vvp"), str(CASES / "divider.v")], check=True)
 
-    tone = tone_module()
     deck = decks.cosim_links((CASES / "cosim.sp").read_text().replace("$VVP", str(build / "Divider.vvp")), folder)
     assert 'sim_args=["./divider.vvp"]' in deck
     assert (folder / "divider.vvp").resolve() == build / "Divider.vvp"
@@ -269,7 +268,6 @@ C0 intp vss 3.1f
 
 
 def test_drawn_core_is_accepted_only_flat():
-    tone = tone_module()
     decks.check_drawn(".subckt other a b\n.ends\n" + FLAT_CORE, "fillin_core")
 
     schematic = FLAT_CORE.replace("X1 intp s1 c1p vss sg13_hv_nmos w=2u l=0.45u",
