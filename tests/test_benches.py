@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import re
 import shutil
@@ -249,13 +248,6 @@ def test_cosim_file_is_linked_in_lower_case(ngspice, tmp_path):
 
     with pytest.raises(ValueError, match="missing"):
         decks.cosim_links('.model x d_cosim sim_args=["/absent/Divider.vvp"]', folder)
-
-
-def tone_module():
-    spec = importlib.util.spec_from_file_location("tone_bench", ROOT / "benches" / "tone.py")
-    tone = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(tone)
-    return tone
 
 
 FLAT_CORE = """\
