@@ -123,7 +123,7 @@ The CI run of commit 453c80d, the first with the model, agree and flow benches a
 | seq_flow | ORFS to a routed sequencer, timing at slow and fast | RTL | 1 | 64 s | 1.1 min | |
 | startup, headroom, pd, seq_tb | | schematic or RTL | 8 | 18 s or less | 0.9 min | |
 
-Against the plan's budget of about 50 minutes on 8 cores, the run took 44.6 minutes; on a machine of the same kind twice as slow it would take about 90 minutes, and four times as slow about 180, past the 120 minutes at which a CI run does not land. The 30-minute aim is out of reach with the model and agree benches (design review, finding 28), and each tone run is 16 minutes of wall time against the plan's 10 for a single run.
+The CI run of commit 2c7dbed, which differs from 453c80d by doc changes and unused imports and tests alone, gave the same figures for every row of both sign-offs and took 3050 s (50.8 minutes) of wall time and 354 minutes of CPU on 8 cores (macro rows 2288 s, faults 265 s), so the same kind of machine varies by about 1.2 times from run to run. Against the plan's budget of about 50 minutes on 8 cores, the run of 453c80d took 44.6 minutes and that of 2c7dbed 50.8; on a machine of the same kind twice as slow it would take about 90 minutes, and four times as slow about 180, past the 120 minutes at which a CI run does not land. The 30-minute aim is out of reach with the model and agree benches (design review, finding 28), and each tone run is 16 minutes of wall time against the plan's 10 for a single run.
 
 ### Where the time goes
 
