@@ -1,60 +1,62 @@
-* bias start-up after supply ramps and an enable edge
+* bias start-up after supply ramps and an enable edge, into the blocks that the bias feeds
 
 * trapezoidal integration leaves a slowly decaying error on the ammeter
-* currents after the start-up kick, so gear is used
-.option method=gear
+* currents after the start-up kick, so gear is used. at the default reltol
+* the slow ramp stopped at 110 us at typ with a timestep too small.
+.option method=gear reltol=1e-4
+
+* every bias output into the block it feeds in the macro, so that the diode and every gate on
+* each ib net are the block's own. the blocks run from the case's supply, with the common mode
+* ramped beside it, and are held at a static point: choppers static and left out, channel 1
+* selected into the integrator, integrator in reset, main amplifier at its gain of 10 into 20 pf.
+* the deselected channel keeps its dummy load, without which its common-mode loop has almost no load.
+.subckt bias_loads vdd cm ib_main ib_aux1 ib_aux2 ib_int ib_cor
+rinp cm inp 1k
+rref cm ref 100
+xa1 inp inn o1p o1n o1p o1n ib_aux1 vdd 0 aux_ota
+xa2 inp inn o2p o2n o2p o2n ib_aux2 vdd 0 aux_ota
+xmux o1p o1n o2p o2n intp intn d1p d1n d2p d2n vdd 0 0 fillin_mux
+xint intp intn ip in ip in ip in vdd ib_int vdd 0 integrator
+xcor in ip cb ca ib_cor vdd 0 cor_ota
+xmain inp inn out ca cb ib_main vdd 0 main_amp
+xgain out inn ref 0 gain_network
+cl out 0 20p
+
+* wire estimates, bias to blocks
+cwm ib_main 0 100f
+cwa1 ib_aux1 0 100f
+cwa2 ib_aux2 0 100f
+cwi ib_int 0 100f
+cwc ib_cor 0 100f
+.ends
 
 * fast supply ramp, en high
 vddf vddf 0 pwl(0 0 10u 0 11u {vdd})
+vcmf cmf 0 pwl(0 0 10u 0 11u {vcm})
 vlogf vlogf 0 {vlogic}
 renf vlogf enf 2k
 xbf vddf 0 vlogf enf obf oaf1 oaf2 oif ocf bias
 vmf obf lf 0
-xlf lf lf 0 0 sg13_hv_nmos w=2u l=2u
-xlaf1 oaf1 oaf1 0 0 sg13_hv_nmos w=2u l=2u
-xlaf2 oaf2 oaf2 0 0 sg13_hv_nmos w=2u l=2u
-xlif oif oif 0 0 sg13_hv_nmos w=2u l=2u
-xlcf ocf ocf 0 0 sg13_hv_nmos w=2u l=2u
-cwf lf 0 100f
-cwaf1 oaf1 0 100f
-cwaf2 oaf2 0 100f
-cwif oif 0 100f
-cwcf ocf 0 100f
+xlf vddf cmf lf oaf1 oaf2 oif ocf bias_loads
 
 * slow supply ramp, en high
 vdds vdds 0 pwl(0 0 10u 0 210u {vdd})
+vcms cms 0 pwl(0 0 10u 0 210u {vcm})
 vlogs vlogs 0 {vlogic}
 rens vlogs ens 2k
 xbs vdds 0 vlogs ens obs oas1 oas2 ois ocs bias
 vms obs ls 0
-xls ls ls 0 0 sg13_hv_nmos w=2u l=2u
-xlas1 oas1 oas1 0 0 sg13_hv_nmos w=2u l=2u
-xlas2 oas2 oas2 0 0 sg13_hv_nmos w=2u l=2u
-xlis ois ois 0 0 sg13_hv_nmos w=2u l=2u
-xlcs ocs ocs 0 0 sg13_hv_nmos w=2u l=2u
-cws ls 0 100f
-cwas1 oas1 0 100f
-cwas2 oas2 0 100f
-cwis ois 0 100f
-cwcs ocs 0 100f
+xls vdds cms ls oas1 oas2 ois ocs bias_loads
 
 * enable edge, supply up
 vdde vdde 0 {vdd}
+vcme cme 0 {vcm}
 vloge vloge 0 {vlogic}
 vene ene0 0 pulse(0 {vlogic} 20u 1n 1n 1 2)
 rene ene0 ene 2k
 xbe vdde 0 vloge ene obe oae1 oae2 oie oce bias
 vme obe le 0
-xle le le 0 0 sg13_hv_nmos w=2u l=2u
-xlae1 oae1 oae1 0 0 sg13_hv_nmos w=2u l=2u
-xlae2 oae2 oae2 0 0 sg13_hv_nmos w=2u l=2u
-xlie oie oie 0 0 sg13_hv_nmos w=2u l=2u
-xlce oce oce 0 0 sg13_hv_nmos w=2u l=2u
-cwe le 0 100f
-cwae1 oae1 0 100f
-cwae2 oae2 0 100f
-cwie oie 0 100f
-cwce oce 0 100f
+xle vdde cme le oae1 oae2 oie oce bias_loads
 
 .control
 save i(vmf) i(vms) i(vme)

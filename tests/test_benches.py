@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from measure import decks
+from measure import decks, period_averages, read_columns, settled_value
 
 STEP = 50e-9
 PERIOD = 20e-6
@@ -145,6 +145,27 @@ def test_offset_bad_input_fails(tmp_path):
     (tmp_path / "offset.txt").write_text(" time out ref\n 0 1 1\n 1e-9 1 1\n")
     status, _, stderr = bench("offset_post.py", tmp_path)
     assert status != 0 and "no vector ch1" in stderr
+
+
+# both records hold 250 us in the offset bench's format, in 250 ns steps, with ch1 first rising at 26.25 us.
+# the input offset settles to -2 uV from a 1 mV tail with a 46 us time constant, under 1 mV of chopper
+# ripple at the output, and the ringing record adds 5 uV at 15 kHz at the input.
+def test_offset_clean_decay_passes():
+    status, figures, _ = bench("offset_post.py", CASES, "--file", "offset_clean.txt")
+    assert status == 0
+    assert figures["vos_uv"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["vos_fit_rms_uv"] < 0.01
+
+
+def test_offset_ringing_fails():
+    # the decay ratio alone passes this record, whose extrapolation reads 0.1 uV against the settled -2 uV
+    data = read_columns(CASES / "offset_ringing.txt", ["time", "out", "ref", "ch1"])
+    _, averages = period_averages(data["time"], (data["out"] - data["ref"]) / 10, data["ch1"], 110e-6)
+    value, ratio, rms = settled_value(averages)
+    assert ratio < 0.9 and abs(value + 2e-6) > 1.5e-6 and rms > 2e-6
+
+    status, figures, stderr = bench("offset_post.py", CASES, "--file", "offset_ringing.txt")
+    assert status != 0 and "geometric fit" in stderr and not figures
 
 
 def loop_file(path, loop, source=2e3, load=50e3):
