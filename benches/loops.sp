@@ -98,10 +98,18 @@ rref cm ref 100
 xmain mp mn out ca cb ib_main vdd 0 main_amp
 xgain out mn ref 0 gain_network
 cload out 0 20p
+xw14 mn 0 cparasitic c=20f
+
+* amp_core's wire loads
 xw11 ca 0 cparasitic c=10f
 xw12 cb 0 cparasitic c=10f
 xw13 out 0 cparasitic c=50f
-xw14 mn 0 cparasitic c=20f
+xw19 ip 0 cparasitic c=44f
+xw20 in 0 cparasitic c=44f
+xw21 rh 0 cparasitic c=22f
+xw22 rhb 0 cparasitic c=1f
+xw23 rl 0 cparasitic c=1f
+xw24 rlb 0 cparasitic c=1f
 
 * offset-correction loop, a second copy with the loop closed through the main amplifier
 * and the gain network into the core's inputs, broken at cor_ota's inputs. the core
@@ -125,10 +133,18 @@ rlref cm lref 100
 xmainl lp ln lout lca lcb lib_main vdd 0 main_amp
 xgainl lout ln lref 0 gain_network
 cloadl lout 0 20p
+xw18 ln 0 cparasitic c=20f
+
+* amp_core's wire loads
 xw15 lca 0 cparasitic c=10f
 xw16 lcb 0 cparasitic c=10f
 xw17 lout 0 cparasitic c=50f
-xw18 ln 0 cparasitic c=20f
+xw25 lip 0 cparasitic c=44f
+xw26 lin 0 cparasitic c=44f
+xw27 lrh 0 cparasitic c=22f
+xw28 lrhb 0 cparasitic c=1f
+xw29 lrl 0 cparasitic c=1f
+xw30 lrlb 0 cparasitic c=1f
 
 * the closed loop found an operating point of its own at some corners only, and slowly.
 * held=1 keeps this copy's integrator in reset while the other loops are measured.

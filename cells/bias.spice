@@ -56,13 +56,26 @@ xpdn1 nb enhb vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum length
 xpdn2 nc enhb vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum length
 xpdn3 st enhb vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum length
 
-* wire estimates
-cwpg pg vss 20f
-cwpc pc vss 20f
-cwnb nb vss 10f
-cwnc nc vss 10f
-cwst st vss 5f
-cwenh enh vss 10f
-cwenhb enhb vss 10f
+* estimated wire loads, 0.22 ff/um as the drawn core's extracted nets (metal2 tracks, metal3 stubs, typ)
+xw1 pg vss cparasitic c=22f ; 100 um of metal2 along the mirror row
+xw2 pc vss cparasitic c=20f ; 90 um of metal2 along the cascode row
+xw3 pb vss cparasitic c=3f ; 15 um of metal2
+xw4 nc vss cparasitic c=11f ; 50 um of metal2
+xw5 nb vss cparasitic c=13f ; 60 um of metal2, across xmn2's fingers
+xw6 nd vss cparasitic c=7f ; 30 um of metal2
+xw7 ns vss cparasitic c=9f ; 40 um of metal2
+xw8 r1 vss cparasitic c=1f ; 5 um of metal2 between adjacent units
+xw9 r2 vss cparasitic c=1f ; 5 um of metal2
+xw10 r3 vss cparasitic c=1f ; 5 um of metal2
+xw11 nbc vss cparasitic c=2f ; 10 um of metal2
+xw12 po1 vss cparasitic c=2f ; 10 um of metal2
+xw13 po2 vss cparasitic c=2f ; 10 um of metal2
+xw14 po3 vss cparasitic c=2f ; 10 um of metal2
+xw15 po4 vss cparasitic c=2f ; 10 um of metal2
+xw16 po5 vss cparasitic c=2f ; 10 um of metal2
+xw17 st vss cparasitic c=4f ; 20 um of metal2
+xw18 enh vss cparasitic c=13f ; 60 um of metal2, to the power-down pulls
+xw19 enhb vss cparasitic c=13f ; 60 um of metal2, to the power-down pulls
+xw20 enlb vss cparasitic c=2f ; 10 um of metal2
 
 .ends

@@ -16,4 +16,11 @@ xm2 xb inn sb vdd sg13_hv_pmos w=8u l=2u ; matches xm1
 * gates on vss: the outputs sit near 0.3 V on the main folding nodes
 xm3 outn vss xa vdd sg13_hv_pmos w=2u l=1u ; gm/id 9.5 at 0.51 ua/um, l=1u, pmos table
 xm4 outp vss xb vdd sg13_hv_pmos w=2u l=1u ; matches xm3
+
+* estimated wire loads, 0.22 ff/um as the drawn core's extracted nets (metal2 tracks, metal3 stubs, typ)
+xw1 pt vss cparasitic c=9f ; 40 um of metal2
+xw2 sa vss cparasitic c=9f ; 40 um of metal2, to the end of the folded xrd
+xw3 sb vss cparasitic c=9f ; 40 um of metal2, to the other end of xrd
+xw4 xa vss cparasitic c=3f ; 15 um of metal2
+xw5 xb vss cparasitic c=3f ; 15 um of metal2
 .ends

@@ -46,4 +46,21 @@ xcl2 outn vss cap_cmim w=26u l=26u ; matches xcl1
 * reset
 xsr1 outp rst outn vss sg13_hv_nmos w=1u l=0.45u ; 3.69 kohm and 3.6 fc at w=1u, switch table
 xsr2 inp rst inn vss sg13_hv_nmos w=1u l=0.45u ; as xsr1
+
+* estimated wire loads, 0.22 ff/um as the drawn core's extracted nets (metal2 tracks, metal3 stubs, typ)
+* lengths follow the drawn aux_ota's nets of the same names
+xw1 pt vss cparasitic c=22f ; 100 um of metal2
+xw2 pc vss cparasitic c=22f ; 100 um of metal2
+xw3 nc vss cparasitic c=31f ; 140 um of metal2
+xw4 vr vss cparasitic c=33f ; 150 um of metal2
+xw5 vr1 vss cparasitic c=4f ; 20 um of metal2
+xw6 tail vss cparasitic c=40f ; 180 um of metal2
+xw7 foldn vss cparasitic c=40f ; 180 um of metal2
+xw8 foldp vss cparasitic c=33f ; 150 um of metal2
+xw9 botn vss cparasitic c=7f ; 30 um of metal2
+xw10 botp vss cparasitic c=7f ; 30 um of metal2
+xw11 ct vss cparasitic c=13f ; 60 um of metal2
+xw12 sx vss cparasitic c=31f ; 140 um of metal2
+xw13 sy vss cparasitic c=7f ; 30 um of metal2
+xw14 cm vss cparasitic c=35f ; 160 um of metal2
 .ends
