@@ -41,8 +41,9 @@ xa2 a2p a2n o2p o2n o2p o2n ib_aux2 vdd 0 aux_ota
 xco2 o2p o2n c2p c2n p2xb p2sb 0 chopper
 xmux c1p c1n c2p c2n intp intn d1p d1n d2p d2n s1 s2 0 fillin_mux
 
-* integrator, held at a dc point by 1 gohm beside each integrating capacitor
-* because the auxiliary loop through the main amplifier is left open
+* integrator with 1 gohm beside each integrating capacitor, so that its dc gain is finite.
+* the offset-correction loop stays closed through the main amplifier and the gain network,
+* which sets the integrator's outputs.
 xdr rst rh rhb rl rlb vdd vlogic 0 switch_driver
 xint intp intn ip in ip in ip in rh ib_int vdd 0 integrator
 rfp ip intn 1g
@@ -55,8 +56,16 @@ xmain inp inn out ca cb ib_main vdd 0 main_amp
 xgain out inn ref 0 gain_network
 cload out 0 20p
 
+* the deck has no transient of its own, so gear serves only the transient operating point,
+* which stopped with trapezoidal steps (timestep too small) at fast with vcm 1.0 v
+.options method=gear
+
 .control
 set num_threads=1
+
+* when plain iteration, gmin and source stepping all fail, the operating point is found by a
+* transient with the supplies ramped from zero, as the whole-circuit benches start
+optran 1 1 1 10n 60u 20u
 
 op
 let ib = vector(5)

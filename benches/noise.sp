@@ -44,7 +44,7 @@ rch2 vlogic ch2 1k
 rsel sel 0 1k
 xfill inp inn ch1 ch2 sel intp intn ib_aux1 ib_aux2 vdd vlogic 0 fillin_core
 
-* integrator and its load
+* integrator and its load, with amp_core's wire loads
 * the 1 gohm resistors beside the capacitors give the integrator a dc operating point.
 * they are noiseless and 1e4 above the capacitors' impedance at 50 khz.
 rrst rst 0 1k
@@ -52,6 +52,9 @@ xdr rst rh rhb rl rlb vdd vlogic 0 switch_driver
 xint intp intn ip in ip in ip in rh ib_int vdd 0 integrator
 rdcp ip intn 1g noisy=0
 rdcn in intp 1g noisy=0
+xwip ip 0 cparasitic c=44f
+xwin in 0 cparasitic c=44f
+xwrh rh 0 cparasitic c=22f
 
 * correction outputs held at the main amplifier's folding level, 0.24 to 0.37 v over the corners
 xcor in ip cb ca ib_cor vdd 0 cor_ota
@@ -70,6 +73,9 @@ xdri rst rhi rhbi rli rlbi vdd vlogic 0 switch_driver
 xinti intpi intni ipi ini ipi ini ipi ini rhi ib_inti vdd 0 integrator
 rdcpi ipi intni 1g noisy=0
 rdcni ini intpi 1g noisy=0
+xwipi ipi 0 cparasitic c=44f
+xwini ini 0 cparasitic c=44f
+xwrhi rhi 0 cparasitic c=22f
 xcori ini ipi cbi cai ib_cori vdd 0 cor_ota
 vcai cai 0 0.3
 vcbi cbi 0 0.3
