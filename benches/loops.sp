@@ -150,7 +150,7 @@ xw30 lrlb 0 cparasitic c=1f
 * held=1 keeps this copy's integrator in reset while the other loops are measured.
 * presettle=1 releases it at 1 us and lets the loop settle in a transient, whose settled
 * nodes then point the operating point of its own loop-gain runs.
-.param held=1 presettle=0 ns_ip=1.4 ns_in=1.4 ns_intp=1.4 ns_intn=1.4 ns_ca=0.3 ns_cb=0.3 ns_out={vcm}
+.param held=1 presettle=0 ns_ip=1.4 ns_in=1.4 ns_intp=1.4 ns_intn=1.4 ns_ca=0.3 ns_cb=0.3 ns_out={vcm} ns_o1=0.7 ns_da=2 ns_tail=2 ns_nz=0.9
 .param ns_d1=1.4 ns_d2=1.4 ns_ld1=1.4 ns_ld2=1.4
 vrstl rstlr 0 pwl(0 {vlogic*max(held, presettle)} 1u {vlogic*max(held, presettle)} 1.002u {vlogic*held*(1-presettle)})
 rrstl rstlr rstl 1.5k
@@ -158,6 +158,9 @@ rrstl rstlr rstl 1.5k
 .nodeset v(xdrl.lt)={vdd*max(held, presettle)} v(xdrl.lb)={vdd*(1-max(held, presettle))} v(xdrl.na)={vdd*max(held, presettle)} v(xdrl.nb)={vdd*(1-max(held, presettle))}
 .nodeset v(xdrl.fba)={vdd*max(held, presettle)} v(xdrl.fbb)={vdd*(1-max(held, presettle))} v(xdrl.da1)={vdd*(1-max(held, presettle))} v(xdrl.db1)={vdd*max(held, presettle)}
 .nodeset v(lip)={ns_ip} v(lin)={ns_in} v(lintp)={ns_intp} v(lintn)={ns_intn} v(lca)={ns_ca} v(lcb)={ns_cb} v(lout)={ns_out} v(ln)={ns_out}
+* and the main amplifier's own nodes, without which the released loop's operating point failed
+* once the amplifier's pair and sinks grew
+.nodeset v(xmainl.o1)={ns_o1} v(xmainl.da)={ns_da} v(xmainl.tail)={ns_tail} v(xmainl.nz)={ns_nz}
 * the dummy loads of both copies float in the operating point, behind switches that are off
 * with no dc path, so every node gets one. their centres are pointed as well, because the
 * released loop's operating point diverges on them otherwise.
@@ -184,12 +187,16 @@ let s_intn = v(lintn)[last]
 let s_ca = v(lca)[last]
 let s_cb = v(lcb)[last]
 let s_out = v(lout)[last]
+let s_o1 = v(xmainl.o1)[last]
+let s_da = v(xmainl.da)[last]
+let s_tail = v(xmainl.tail)[last]
+let s_nz = v(xmainl.nz)[last]
 let s_d1 = (v(d1p)[last] + v(d1n)[last])/2
 let s_d2 = (v(d2p)[last] + v(d2n)[last])/2
 let s_ld1 = (v(xfl.d1p)[last] + v(xfl.d1n)[last])/2
 let s_ld2 = (v(xfl.d2p)[last] + v(xfl.d2n)[last])/2
 echo "offset-correction loop settled in v: ip $&s_ip in $&s_in intp $&s_intp intn $&s_intn ca $&s_ca cb $&s_cb out $&s_out, dummies $&s_d1 $&s_d2 $&s_ld1 $&s_ld2"
-set settled = ( ns_ip=$&s_ip ns_in=$&s_in ns_intp=$&s_intp ns_intn=$&s_intn ns_ca=$&s_ca ns_cb=$&s_cb ns_out=$&s_out ns_d1=$&s_d1 ns_d2=$&s_d2 ns_ld1=$&s_ld1 ns_ld2=$&s_ld2 )
+set settled = ( ns_ip=$&s_ip ns_in=$&s_in ns_intp=$&s_intp ns_intn=$&s_intn ns_ca=$&s_ca ns_cb=$&s_cb ns_out=$&s_out ns_d1=$&s_d1 ns_d2=$&s_d2 ns_ld1=$&s_ld1 ns_ld2=$&s_ld2 ns_o1=$&s_o1 ns_da=$&s_da ns_tail=$&s_tail ns_nz=$&s_nz )
 
 * the other loops, with this copy held in reset
 alterparam held=1

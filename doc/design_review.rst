@@ -134,7 +134,7 @@ The first landing was reviewed against its own results, and the plan's layout, m
      - The tone bench (rows function_typ and function_corners) and its tests.
    * - One mismatch sample becomes four different cores when a bench differences copies.
      - serious
-     - core_offset uses one copy of the core and switches its input within the run with alterparam and reset, which keep the sample.
+     - core_offset uses one copy of the core in one transient, whose sense source steps by a PWL edge between a chopping edge of channel 1 and its selection, so both readings come from the same sample.
      - Row core_offset (8 samples at typ, as the locked row draws them) and the project's row core_offset_corners (the same 8 samples at slow and fast), in the configuration of the drawn core.
    * - The CPU budget does not close once the extracted core and the remaining benches are added.
      - serious
@@ -144,7 +144,7 @@ The first landing was reviewed against its own results, and the plan's layout, m
 Fourth review
 -------------
 
-The drawn core was reviewed against its netlists, its extraction and its runs, and the plan's changes that followed were reviewed once more. Findings 15 to 23, 26, 27 and 29 call for changes to the main amplifier, the cells' wire loads, the benches' texts and the core's layout, which are planned work and not yet done; their rows say so, and their covers do not exist yet. Finding 31 has a model half, which is done, and a circuit half, which is planned with the core's redraw.
+The drawn core was reviewed against its netlists, its extraction and its runs, and the plan's changes that followed were reviewed once more. Findings 15, 17 to 19, 26 and 27 changed the main amplifier, the cells' wire loads and the benches, and are done. Findings 20 to 23 and 29 call for the core's redraw, which is planned work and not yet done; their rows say so, and their covers do not exist yet. Finding 31 has a model half, which is done, and a circuit half, which is planned with the core's redraw.
 
 .. list-table::
    :header-rows: 1
@@ -156,24 +156,24 @@ The drawn core was reviewed against its netlists, its extraction and its runs, a
      - Covered by
    * - 15. The main path's flicker noise makes a bump of 60 to 75 nV/rtHz from f_x up to 10 to 16 kHz, while the noise row reads the auxiliary channel alone.
      - serious
-     - Planned: more gate area in the main amplifier's pair and folding sinks, and a closed-loop .noise spectrum with the choppers static, labelled as an estimate.
-     - Not yet: a stretch row on the largest density from 100 Hz to 50 kHz comes with the fix.
+     - The pair is 60u/2u and the folding sinks 80u/4u, four times the gate area at the same densities, with the sinks' bias mirror at the same length. The band bench runs .noise of the whole amplifier at its gain of 10 with the offset-correction loop closed and the choppers static, labelled as an estimate.
+     - The project's stretch row vn_band_nv (at most 60 nV/rtHz from 100 Hz to 50 kHz), which read 74.8, 80.0 and 67.8 nV/rtHz at typ, slow and fast before the change and 50.8, 51.6 and 49.8 after (design failure notes, The main path's noise above f_x).
    * - 16. The tone bench's step check read the grid after linearize, always 10 ns, so it could not fail, and the floor case stepped at 10 ns without xtrtol.
      - serious
      - The tone deck writes the simulator's own time points from the window start after its run, and the bench fails where a step reaching into the window exceeds the maximum of its .tran line. The floor case runs the tone bench's settings (steps of up to 50 ns written on a 10 ns grid, reltol 1e-3, Gear, xtrtol 7) and applies the same check. The agree bench uses the same check.
      - The step check's tests and the floor test in ``tests/`` (the floor case reads -130.3 dBc). Runs of the tone bench at 10 ns steps at slow and fast moved the fill-in gain by 0.005 and 0.14 dB against a tenth of the margin of 1.22 dB (design failure notes, Bench times).
    * - 17. The headroom bench at fast with vcm 1.0 V, and at fast with 3.0 V, finds no operating point, so the common-mode range is not crossed.
      - moderate
-     - Planned: the headroom bench gets the transient operating-point fallback, and sat_margin runs at both ends of the common-mode range.
-     - Not yet.
+     - The headroom bench falls back to a transient operating point with Gear, as the buffer and noise benches do, and sat_margin runs at vcm 0.8 and 1.0 V at every corner. The headroom bench leaves devices within 150 mV of their vdsat, so the buffer's rows run at both ends too.
+     - Row sat_margin at both ends (least 124.8 mV, at fast), and the project's rows buffer_pm_cm and buffer_gbw_cm.
    * - 18. main_amp, the integrator, cor_ota and the bias carry no estimated wire loads.
      - moderate
-     - Planned: cparasitic estimates on every internal node of the cells that are not drawn, and the loop benches rerun.
-     - Not yet.
+     - Every internal net of main_amp, the integrator, cor_ota, the bias, the gain network and amp_core carries an estimated wire load as the kit's cparasitic, 0.22 fF/um as the drawn core's extracted nets, with its length beside it. The benches that build the amplifier from its cells carry amp_core's loads.
+     - Rows buffer_pm, int_pm, int_cmfb_pm, aux_cmfb_pm and aux_loop_pm at every corner. With the loads the buffer's phase margin at fast reads 60.6 deg against 61.8 before, and int_pm falls by about 4 deg.
    * - 19. Several coverage texts describe the benches wrongly, and the offset bench never judges its fit residual.
      - moderate
-     - Planned: the texts corrected, the start-up bench loaded by the blocks' own bias inputs, and a fit residual over a tenth of the stretch margin failing the offset bench.
-     - Not yet.
+     - The texts are corrected (the core_offset row above, the headroom bench's comment on its closed loop, the f_x in the design failure notes). The start-up bench loads each bias output with the blocks it feeds, instantiated from their cells. The offset bench fails when its fit leaves the period means by over 2 uV rms, a tenth of the offset stretch row's 20 uV.
+     - The offset bench's tests with a clean and a ringing record (``tests/test_benches.py``), and row startup with the fault startup_open.
    * - 20. Only the input pairs of the core are common-centroid, and intp and intn see unequal coupling.
      - moderate
      - Planned with the core's redraw: the multiplexer, the integrator tracks and the dummy loads mirrored, the tail and bias mirrors interleaved.
@@ -200,12 +200,12 @@ The drawn core was reviewed against its netlists, its extraction and its runs, a
      - CI's time, in the design failure notes (Bench times).
    * - 26. A closed-loop noise band with static choppers reads the auxiliary channel's flicker at baseband.
      - serious
-     - Planned with finding 15: each generator's own contribution, the auxiliary devices counted at F_CH.
-     - Not yet.
+     - The band bench reads every generator's own density from the per-device summary of .noise. The auxiliary channel's generators are taken at their density at F_CH and carried to the output by the transfer from a current into the integrator's inputs, and every other generator counts as it is.
+     - The band bench's tests (``tests/test_band.py``), whose record has an auxiliary flicker of about 600 nV/rtHz at 100 Hz.
    * - 27. Low-gm/ID or degenerated sinks do not fit the main amplifier's headroom at slow.
      - serious
-     - Planned with finding 15: gate area rather than a lower gm/ID, and the budget of o1, nc and the folding nodes in the cell's comments.
-     - Not yet.
+     - Gate area at unchanged density, since sinks at gm/ID 9.5 left 69 mV at slow. nc is about 17 mV higher, and the budget of o1, nc and the folding nodes at slow and fast is in the cell's comments.
+     - Rows sat_margin (132.5 mV at slow, 124.8 mV at fast, at xm6), buffer_pm and vn_band_nv.
    * - 28. The model bench, the agree bench and a model fault at a sampled row would break the CI budget.
      - serious
      - The model bench runs one copy of the extracted core for 127.6 us, whose sense source reverses once and whose selector runs fill-in, holds channel 1 and runs fill-in again within the run. The crossover comes from Gm_aux (the core's run), Gm_cor, gm1 and Cint (small-signal runs of the blocks alone), and the loop gain from an AC run of the main amplifier with its gain network and 20 pF, so the whole amplifier's operating point is never solved. The model fault is aimed at dummy_match, a row of the model bench without samples. CI is budgeted at about 50 minutes on 8 cores.

@@ -191,7 +191,7 @@ Whole-circuit tone runs at typ on the extracted core of commit 7f950ec, with the
 | selected channel disturbed at the other channel's chopping edges | +0.17 ns | the fill-in run less the two above |
 | unexplained, outside the integrator | +0.09 to +0.25 ns | |
 
-The change made by the 10 kOhm source sits 14.0 deg ahead of the held tone, as a disturbance at the pins should with f_x at 4.0 kHz. Each of these runs took 21 to 29 minutes on a loaded machine. The main path's own product, clock coupling and the multiplexer's signal-dependent charge were not run on their own.
+The change made by the 10 kOhm source sits 14.0 deg ahead of the held tone. A disturbance at the pins would sit atan(1 kHz / f_x) ahead, 10.5 deg with f_x at 5.37 kHz as the loops bench reads it at typ (14.0 deg would need f_x at 4.0 kHz), and the difference was not run down. Each of these runs took 21 to 29 minutes on a loaded machine. The main path's own product, clock coupling and the multiplexer's signal-dependent charge were not run on their own.
 
 The kickback misses its 0.15 ns share. The input pair is now 40u/0.5u a side (shorter and wider than the first cut's 20u/1u, for lower noise), with a kickback of 0.53 ns for one channel on the schematic and 0.56 ns on the extraction. Sizing runs of one channel (kickback from a transient, noise from .noise at 50 kHz with the choppers static, both on the schematic at typ) gave:
 
@@ -370,3 +370,16 @@ At typ and fast the tail at 0.3 ms was 1.7 and 2.0 uV. The deck with steps of at
 ## Gm mismatch between the channels
 
 Over the 8 mismatch samples the model reads the channels' Gm mismatch as -4.4 to 4.1% at typ, -5.7 to 5.0% at slow and -3.3 to 3.2% at fast, and the fill-in gain at 2 F_CH + 1 kHz (101 kHz) as -11.6, -13.2 and -9.5 dB at worst (`make model`, commit 92bfd95). Fill-in is then worse than held there, as the design review's finding 31 found on the transistors (fill-in 11 dB worse with two samples at typ), and the project's stretch row fillin_101 misses at 18 of its 24 samples. Each channel's tail comes from its own bias chain. The fix, both tails mirrored from one reference branch through a pair of large devices drawn common-centroid, belongs to the core's redraw and is not made yet.
+
+## The main path's noise above f_x
+
+Above f_x the offset-correction loop no longer corrects the main amplifier, so its own noise, flicker included, is the macro's input noise up to its flicker corner. The band bench (`signoff sim signoff/senseamp.toml band`, a .noise of the whole amplifier at its gain of 10 with the loop closed and the choppers static, the auxiliary channel's generators taken at their density at F_CH) read the largest input-referred density from 100 Hz to 50 kHz as 74.8, 80.0 and 67.8 nV/rtHz at typ, slow and fast on the extracted core, peaking near f_x, with the main amplifier of commit 0dd6bd1 and this round's other cells. With its choppers static the auxiliary chain itself reads 546 to 666 nV/rtHz at 100 Hz, which the chopped circuit moves to F_CH. The per-device densities put the folding sinks xm3 and xm4 on top (44 nV/rtHz each at 3.2 kHz at slow), then the input pair (29 each), with the sinks' flicker corner above 40 kHz. o1 and the folding nodes leave the sinks no room for a lower gm/ID (design review, finding 27), so the fix is gate area at the same density. Each attempt was run first on the band deck's circuit alone, outside signoff with the kit's .spiceinit and the schematic core (the study deck), then on the band and headroom benches:
+
+| Attempt | Band peak, typ / slow / fast | Least sat margin, typ / slow / fast | Outcome |
+|---|---|---|---|
+| before: pair 30u/1u, sinks 40u/2u | 75.3 at 5.0 kHz (study deck, typ) | 149 / 129 / 136 mV | row missed |
+| 1: pair 60u/2u, sinks 80u/4u, the sinks' bias mirror at 4u | 51.2 / 52.0 / 50.1 (study deck) | 134 / 115 / 153 mV (sinks at slow) | kept, less the sinks' margin at slow |
+| 2: as 1 with sinks 48u/8u (gm/ID 9.5 at typ) and the mirror's xm9 and xm10 6u/6u | 44.0 / 43.8 / not run (study deck) | 81 / 69 mV at the sinks | rejected: sat_margin under 100 mV |
+| 3: as 1 with xmnc 0.7u (nc about 17 mV higher) and the cell's wire loads | 50.8 / 51.6 / 49.8 (band bench, extracted core) | 154.8 / 132.5 / 124.8 mV (headroom bench, worst of vcm 0.8 and 1.0 V) | kept |
+
+Attempt 3 leaves the sinks at 24.6 nV/rtHz each at the peak at typ and the pair at 15.3, and puts the buffer's phase margin at fast at 60.6 deg with the wire loads (buffer bench, both ends of the common-mode range), against 61.8 deg before.
