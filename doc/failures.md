@@ -382,4 +382,6 @@ Above f_x the offset-correction loop no longer corrects the main amplifier, so i
 | 2: as 1 with sinks 48u/8u (gm/ID 9.5 at typ) and the mirror's xm9 and xm10 6u/6u | 44.0 / 43.8 / not run (study deck) | 81 / 69 mV at the sinks | rejected: sat_margin under 100 mV |
 | 3: as 1 with xmnc 0.7u (nc about 17 mV higher) and the cell's wire loads | 50.8 / 51.6 / 49.8 (band bench, extracted core) | 154.8 / 132.5 / 124.8 mV (headroom bench, worst of vcm 0.8 and 1.0 V) | kept |
 
+With attempt 3 the loops bench lost the released offset-correction loop's operating point at typ and fast (gmin and source stepping failed, then the transient operating point with a timestep too small at xbias.enlb), where the same nodesets had served the smaller amplifier. The presettle transient now also hands the main amplifier's o1, da, tail and nz to that operating point as nodesets, and the bench then read aux_loop_pm 86.8 and 85.2 deg and f_x 5.66 and 10.06 kHz at typ and fast (`signoff sim signoff/senseamp.toml loops`, commit 8f8ede5).
+
 Attempt 3 leaves the sinks at 24.6 nV/rtHz each at the peak at typ and the pair at 15.3, and puts the buffer's phase margin at fast at 60.6 deg with the wire loads (buffer bench, both ends of the common-mode range), against 61.8 deg before.
