@@ -40,9 +40,12 @@ xds sel s2 s2b s1 s1b vdd vlogic 0 switch_driver
 .nodeset v(xd2.lt)=0 v(xd2.lb)={vdd} v(xd2.na)=0 v(xd2.nb)={vdd} v(xd2.fba)=0 v(xd2.fbb)={vdd} v(xd2.da1)={vdd} v(xd2.db1)=0
 .nodeset v(xds.lt)=0 v(xds.lb)={vdd} v(xds.na)=0 v(xds.nb)={vdd} v(xds.fba)=0 v(xds.fbb)={vdd} v(xds.da1)={vdd} v(xds.db1)=0
 
+* one tail reference for both channels
+xt ib_aux1 ib_aux2 tg vdd 0 aux_tail
+
 * channel 1, selected
 xci1 inp inn a1p a1n p1s p1x 0 chopper
-xa1 a1p a1n o1p o1n sen1p sen1n ib_aux1 vdd 0 aux_ota
+xa1 a1p a1n o1p o1n sen1p sen1n ib_aux1 tg vdd 0 aux_ota
 xco1 o1p o1n c1p c1n p1xb p1sb 0 chopper
 vsen1p sen1p o1p dc 0 ac 0
 vsen1n sen1n o1n dc 0 ac 0
@@ -51,7 +54,7 @@ isen1n 0 o1n dc 0 ac 0
 
 * channel 2, on its dummy
 xci2 inp inn a2p a2n p2s p2x 0 chopper
-xa2 a2p a2n o2p o2n sen2p sen2n ib_aux2 vdd 0 aux_ota
+xa2 a2p a2n o2p o2n sen2p sen2n ib_aux2 tg vdd 0 aux_ota
 xco2 o2p o2n c2p c2n p2xb p2sb 0 chopper
 vsen2p sen2p o2p dc 0 ac 0
 vsen2n sen2n o2n dc 0 ac 0

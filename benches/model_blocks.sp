@@ -41,7 +41,8 @@ vn nsig cm dc 0 ac 1
 rnp nsig ninp 1k noisy=0
 rnn cm ninn 9k noisy=0
 xci ninp ninn nap nan vdd 0 0 chopper
-xa nap nan nop non nop non ib_aux1 vdd 0 aux_ota
+xt ib_aux1 ib_aux2 tg vdd 0 aux_tail
+xa nap nan nop non nop non ib_aux1 tg vdd 0 aux_ota
 xco nop non ncp ncn vdd 0 0 chopper
 rnl ncp ncn 40k noisy=0
 xla2 ib_aux2 ib_aux2 0 0 sg13_hv_nmos w=1.5u l=8u

@@ -13,8 +13,9 @@
 .subckt bias_loads vdd cm ib_main ib_aux1 ib_aux2 ib_int ib_cor
 rinp cm inp 1k
 rref cm ref 100
-xa1 inp inn o1p o1n o1p o1n ib_aux1 vdd 0 aux_ota
-xa2 inp inn o2p o2n o2p o2n ib_aux2 vdd 0 aux_ota
+xt ib_aux1 ib_aux2 tg vdd 0 aux_tail
+xa1 inp inn o1p o1n o1p o1n ib_aux1 tg vdd 0 aux_ota
+xa2 inp inn o2p o2n o2p o2n ib_aux2 tg vdd 0 aux_ota
 xmux o1p o1n o2p o2n intp intn d1p d1n d2p d2n vdd 0 0 fillin_mux
 xint intp intn ip in ip in ip in vdd ib_int vdd 0 integrator
 xcor in ip cb ca ib_cor vdd 0 cor_ota

@@ -1,4 +1,4 @@
-.subckt aux_ota inp inn outp outn senp senn ib vdd vss
+.subckt aux_ota inp inn outp outn senp senn ib tg vdd vss
 
 * bias from the 1 uA reference
 xmb ib ib vss vss sg13_hv_nmos w=1.5u l=8u ; 1 ua diode, gm/id 5.5, l=8u sets the sinks' density
@@ -13,7 +13,7 @@ xmr1 vr vr vr1 vss sg13_hv_nmos w=4u l=1u ; gm/id 21.3 at 0.13 ua/um, l=1u, nmos
 xmr2 vr1 vr1 vss vss sg13_hv_nmos w=4u l=1u ; as xmr1, the stack sets vr to 1.39 v
 
 * input pair, 2.5 uA each
-xmt tail pt vdd vdd sg13_hv_pmos w=10u l=4u ; 5x xmpt, 4.9 ua tail
+xmt tail tg vdd vdd sg13_hv_pmos w=12u l=8u ; 2.4x aux_tail's diode, 4.8 ua tail, l=8u for 0.3% between the channels' tails
 xm1 foldn inp tail vdd sg13_hv_pmos w=40u l=0.5u ; gm/id 22.6, gm 55 us, 34 ff cgg, short and wide for low noise at the gate area of 20u/1u
 xm2 foldp inn tail vdd sg13_hv_pmos w=40u l=0.5u ; matches xm1
 

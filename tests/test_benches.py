@@ -284,7 +284,7 @@ def test_drawn_core_is_accepted_only_flat():
     decks.check_drawn(".subckt other a b\n.ends\n" + FLAT_CORE, "fillin_core")
 
     schematic = FLAT_CORE.replace("X1 intp s1 c1p vss sg13_hv_nmos w=2u l=0.45u",
-                                  "xa1 a1p a1n o1p o1n o1p o1n ib1 vdd vss aux_ota")
+                                  "xa1 a1p a1n o1p o1n o1p o1n ib1 tg vdd vss aux_ota")
     with pytest.raises(ValueError, match="schematic"):
         decks.check_drawn(schematic, "fillin_core")
     with pytest.raises(ValueError, match="does not define"):
