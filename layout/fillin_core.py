@@ -3,6 +3,7 @@ import datetime
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -11,9 +12,11 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
 DEVICE_DIR = ROOT / "build" / "layout" / "devices"
 OUTPUT = ROOT / "build" / "gds" / "fillin_core.gds"
 SCRATCH = ROOT / "build" / "layout"
+TOP = "fillin_core"
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -35,484 +38,219 @@ TOPMETAL1 = (126, 0)
 
 GRID = 0.005
 GAP = 1.0              # activ to activ between neighbours in a row
+WELL_EDGE_GAP = 1.5    # a device in a well beside one outside it
+WELL_SPLIT_GAP = 3.1   # two wells on different supplies, NW.b1 with the enclosures
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.2
 WELL_MARGIN = 0.62     # NW.a enclosure of p+ activ and ntap
+METAL3_PITCH = 0.42
+CLEARANCE = 3.0        # metal3 between a clock or selector net and a signal net
+SEARCH = 200.0
 
-# devices
-# name: (kind, w, l, ng, nets); a mos lists drain, gate, source; its bulk is vss
-# for nmos and the well of its row segment for pmos
-
-AUX = {
-    "mb": ("n", 1.5, 8, 1, "ib ib vss"),
-    "mbt": ("n", 1.5, 8, 1, "pt ib vss"),
-    "mbp": ("n", 0.75, 8, 1, "pc ib vss"),
-    "mpt": ("p", 2, 4, 1, "pt pt vdd"),
-    "mpc": ("p", 0.5, 12, 1, "pc pc vdd"),
-    "mbn": ("p", 1, 4, 1, "nc pt vdd"),
-    "mnc": ("n", 0.5, 20, 1, "nc nc vss"),
-    "mbr": ("p", 1, 4, 1, "vr pt vdd"),
-    "mr1": ("n", 4, 1, 2, "vr vr vr1"),
-    "mr2": ("n", 4, 1, 2, "vr1 vr1 vss"),
-    "mt": ("p", 10, 4, 2, "tail pt vdd"),
-    # the input pair, each side as two units of the interleaved rows
-    "m1a": ("p", 20, 0.5, 4, "foldn inp tail"),
-    "m1b": ("p", 20, 0.5, 4, "foldn inp tail"),
-    "m2a": ("p", 20, 0.5, 4, "foldp inn tail"),
-    "m2b": ("p", 20, 0.5, 4, "foldp inn tail"),
-    "m3": ("n", 6, 8, 2, "foldn ib vss"),
-    "m4": ("n", 6, 8, 2, "foldp ib vss"),
-    "m5": ("n", 4, 1, 2, "outn nc foldn"),
-    "m6": ("n", 4, 1, 2, "outp nc foldp"),
-    "m7": ("p", 4, 1, 2, "outn pc topn"),
-    "m8": ("p", 4, 1, 2, "outp pc topp"),
-    "m9": ("p", 6, 4, 2, "topn cm vdd"),
-    "m10": ("p", 6, 4, 2, "topp cm vdd"),
-    "mct": ("n", 1.5, 8, 1, "ct ib vss"),
-    "m11a": ("n", 2, 1, 2, "sx senp ct"),
-    "m11b": ("n", 2, 1, 2, "sx senn ct"),
-    "m12": ("n", 4, 1, 4, "cm vr ct"),
-    "m13": ("p", 2, 4, 1, "cm cm vdd"),
-    "m14": ("p", 2, 4, 1, "sx sx vdd"),
-}
-
-CHOPPER = {
-    "s1": ("n", 1, 0.45, 1, "ap straight bp"),
-    "s2": ("n", 1, 0.45, 1, "an straight bn"),
-    "s3": ("n", 1, 0.45, 1, "ap cross bn"),
-    "s4": ("n", 1, 0.45, 1, "an cross bp"),
-}
-
-DRIVER = {
-    "i1p": ("p", 2, 0.45, 1, "inb in vlogic"),
-    "i1n": ("n", 1, 0.45, 1, "inb in vss"),
-    "l1": ("n", 4, 0.45, 2, "lb in vss"),
-    "l2": ("n", 4, 0.45, 2, "lt inb vss"),
-    "l3": ("p", 0.5, 1, 1, "lb lt vdd"),
-    "l4": ("p", 0.5, 1, 1, "lt lb vdd"),
-    "na1": ("p", 2, 0.45, 1, "na1 lb vdd"),
-    "na2": ("p", 2, 0.45, 1, "na fbb na1"),
-    "na3": ("n", 1, 0.45, 1, "na lb vss"),
-    "na4": ("n", 1, 0.45, 1, "na fbb vss"),
-    "ia1p": ("p", 2, 0.45, 1, "pab na vdd"),
-    "ia1n": ("n", 1, 0.45, 1, "pab na vss"),
-    "ia2p": ("p", 4, 0.45, 2, "pa pab vdd"),
-    "ia2n": ("n", 2, 0.45, 1, "pa pab vss"),
-    "nb1": ("p", 2, 0.45, 1, "nb1 lt vdd"),
-    "nb2": ("p", 2, 0.45, 1, "nb fba nb1"),
-    "nb3": ("n", 1, 0.45, 1, "nb lt vss"),
-    "nb4": ("n", 1, 0.45, 1, "nb fba vss"),
-    "ib1p": ("p", 2, 0.45, 1, "pbb nb vdd"),
-    "ib1n": ("n", 1, 0.45, 1, "pbb nb vss"),
-    "ib2p": ("p", 4, 0.45, 2, "pb pbb vdd"),
-    "ib2n": ("n", 2, 0.45, 1, "pb pbb vss"),
-    "da1p": ("p", 1, 5, 1, "da1 pa vdd"),
-    "da1n": ("n", 0.5, 10, 1, "da1 pa vss"),
-    "da2p": ("p", 0.5, 5, 1, "fba da1 vdd"),
-    "da2n": ("n", 1, 10, 1, "fba da1 vss"),
-    "db1p": ("p", 1, 5, 1, "db1 pb vdd"),
-    "db1n": ("n", 0.5, 10, 1, "db1 pb vss"),
-    "db2p": ("p", 0.5, 5, 1, "fbb db1 vdd"),
-    "db2n": ("n", 1, 10, 1, "fbb db1 vss"),
-}
-
-MUX = {
-    "s1p": ("n", 2, 0.45, 1, "c1p s1 intp"),
-    "s1n": ("n", 2, 0.45, 1, "c1n s1 intn"),
-    "d1p": ("n", 2, 0.45, 1, "c1p s2 d1p"),
-    "d1n": ("n", 2, 0.45, 1, "c1n s2 d1n"),
-    "s2p": ("n", 2, 0.45, 1, "c2p s2 intp"),
-    "s2n": ("n", 2, 0.45, 1, "c2n s2 intn"),
-    "d2p": ("n", 2, 0.45, 1, "c2p s1 d2p"),
-    "d2n": ("n", 2, 0.45, 1, "c2n s1 d2n"),
-    "r1p": ("rppd", 1, 78, 0, "m1 d1p"),
-    "r1n": ("rppd", 1, 78, 0, "m1 d1n"),
-    "r2p": ("rppd", 1, 78, 0, "d2p m2"),
-    "r2n": ("rppd", 1, 78, 0, "d2n m2"),
-}
-
-# port maps of the instances in fillin_core
-CHANNEL_PORTS = {
-    1: {"inp": "a1p", "inn": "a1n", "senp": "o1p", "senn": "o1n", "outp": "o1p", "outn": "o1n", "ib": "ib1"},
-    2: {"inp": "a2p", "inn": "a2n", "senp": "o2p", "senn": "o2n", "outp": "o2p", "outn": "o2n", "ib": "ib2"},
-}
-CHOPPER_PORTS = {
-    "ci1": {"ap": "inp", "an": "inn", "bp": "a1p", "bn": "a1n", "straight": "p1s", "cross": "p1x"},
-    "co1": {"ap": "o1p", "an": "o1n", "bp": "c1p", "bn": "c1n", "straight": "p1xb", "cross": "p1sb"},
-    "ci2": {"ap": "inp", "an": "inn", "bp": "a2p", "bn": "a2n", "straight": "p2s", "cross": "p2x"},
-    "co2": {"ap": "o2p", "an": "o2n", "bp": "c2p", "bn": "c2n", "straight": "p2xb", "cross": "p2sb"},
-}
-DRIVER_PORTS = {
-    "d1": {"in": "ch1", "pa": "p1s", "pab": "p1sb", "pb": "p1x", "pbb": "p1xb"},
-    "d2": {"in": "ch2", "pa": "p2s", "pab": "p2sb", "pb": "p2x", "pbb": "p2xb"},
-    "ds": {"in": "sel", "pa": "s2", "pab": "s2b", "pb": "s1", "pbb": "s1b"},
-}
 SUPPLIES = {"vdd", "vss", "vlogic"}
+KIT = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p", "rppd": "rppd", "cap_cmim": "cmim"}
+
+# what the layout adds to the schematic
+# fingers a unit; {c} stands for either channel
+FINGERS = {
+    "a{c}.m1": 4, "a{c}.m2": 4, "a{c}.mt": 2,
+    "a{c}.mr1": 2, "a{c}.mr2": 2,
+    "a{c}.m3": 2, "a{c}.m4": 2, "a{c}.m5": 2, "a{c}.m6": 2,
+    "a{c}.m7": 2, "a{c}.m8": 2, "a{c}.m9": 2, "a{c}.m10": 2,
+    "a{c}.m11a": 2, "a{c}.m11b": 2, "a{c}.m12": 4,
+    "d{c}.l1": 2, "d{c}.l2": 2, "d{c}.ia2p": 2, "d{c}.ib2p": 2,
+    "ds.l1": 2, "ds.l2": 2, "ds.ia2p": 2, "ds.ib2p": 2,
+}
+
+# devices split into units of equal width, one in each row of an interleaved pair of rows
+UNITS = {
+    "a{c}.m1": 2, "a{c}.m2": 2, "a{c}.mt": 2, "t.md": 2,
+    "a{c}.mb": 2, "t.n{c}": 2, "a{c}.mbt": 2, "a{c}.mct": 2,
+    "a{c}.mpt": 2, "a{c}.mbn": 2, "a{c}.mbr": 2, "t.mc": 2,
+}
 
 
-def instance_devices(prefix, cell, ports):
-    devices = {}
-    for name, (kind, w, l, ng, nets) in cell.items():
-        mapped = []
-        for net in nets.split():
-            if net in ports:
-                mapped.append(ports[net])
-            elif net in SUPPLIES:
-                mapped.append(net)
+def interleave(kinds, centre=(), ends=()):
+    """Two rows A1 B1 | B2 A2 over A2 B2 | B1 A1, the kinds listed from the axis outward."""
+    rows = []
+    for unit, (left, right) in ((1, (1, 2)), (2, (2, 1))):
+        middle = [name if name.endswith("tap") else f"{name}#{unit}" for name in centre]
+        row = ([f"{k.format(c=left)}#{unit}" for k in reversed(kinds)] + middle
+               + [f"~{k.format(c=right)}#{unit}" for k in kinds])
+        rows.append(list(ends) + row + list(reversed(ends)))
+    return rows
+
+
+PAIR = interleave(["a{c}.m2", "a{c}.m1"], ends=["ntap", "dummy"])
+TAIL = interleave(["a{c}.mt"], centre=["ntap", "t.md", "ntap"], ends=["ntap", "dummy"])
+NBIAS = interleave(["a{c}.mbt", "a{c}.mb", "t.n{c}", "a{c}.mct"], ends=["ptap"])
+PBIAS = interleave(["a{c}.mbn", "a{c}.mpt", "a{c}.mbr"], ends=["ntap"])
+
+# rows from the bottom up: (name, centre left to right, one side from the axis outward);
+# the side is drawn for channel 2 to the right and mirrored for channel 1 to the left,
+# "~" turns a device over, "dummy" copies its neighbour with every pin on the well's supply
+ROWS = [
+    ("caps", [], ["mux.cm{c}"]),
+    ("res_a", [], ["mux.r{c}p"]),
+    ("res_b", [], ["mux.r{c}n"]),
+    ("nmux", ["ptap"], ["mux.s{c}p", "mux.s{c}n", "mux.d{c}p", "mux.d{c}n", "ptap",
+                        "a{c}.m5", "a{c}.m6", "ptap", "a{c}.mnc", "a{c}.mbp", "ptap"]),
+    ("nsink", ["ptap"], ["a{c}.m3", "a{c}.m4", "ptap", "a{c}.m11a", "a{c}.m11b", "a{c}.m12", "ptap",
+                         "a{c}.mr1", "a{c}.mr2", "ptap"]),
+    ("nbias_a", NBIAS[0], []),
+    ("nbias_b", NBIAS[1], []),
+    ("pair_a", PAIR[0], ["ptap", "ci{c}.s1", "ci{c}.s2", "ci{c}.s3", "ci{c}.s4", "ptap"]),
+    ("pair_b", PAIR[1], ["ptap", "co{c}.s1", "co{c}.s2", "co{c}.s3", "co{c}.s4", "ptap"]),
+    ("tail_a", TAIL[0], []),
+    ("tail_b", TAIL[1], []),
+    ("pload", ["ntap"], ["a{c}.m7", "a{c}.m8", "a{c}.m9", "a{c}.m10", "ntap"]),
+    ("pbias_a", PBIAS[0], []),
+    ("pbias_b", PBIAS[1], ["a{c}.mpc", "a{c}.m13", "a{c}.m14", "ntap"]),
+    ("decap", ["ntap", "t.mc#1", "ntap", "t.mc#2", "ntap"], []),
+    ("drv_n", ["ptap", "~ds.ib2n", "~ds.ib1n", "~ds.nb4", "~ds.nb3", "~ds.l2", "ds.i1n", "ds.l1",
+               "ds.na3", "ds.na4", "ds.ia1n", "ds.ia2n", "ptap"],
+     ["d{c}.i1n", "d{c}.l1", "d{c}.l2", "d{c}.na3", "d{c}.na4", "d{c}.ia1n", "d{c}.ia2n",
+      "d{c}.nb3", "d{c}.nb4", "d{c}.ib1n", "d{c}.ib2n", "ptap"]),
+    ("drv_nd", ["ptap", "~ds.db2n", "~ds.db1n", "ptap", "ds.da1n", "ds.da2n", "ptap"],
+     ["d{c}.da1n", "d{c}.da2n", "ptap", "d{c}.db1n", "d{c}.db2n", "ptap"]),
+    ("drv_p", ["ntap", "~ds.ib2p", "~ds.ib1p", "~ds.nb2", "~ds.nb1", "~ds.l4", "vlogic:ntap", "ds.i1p",
+               "ds.l3", "ds.na1", "ds.na2", "ds.ia1p", "ds.ia2p", "ntap"],
+     ["vlogic:ntap", "d{c}.i1p", "ntap", "d{c}.l3", "d{c}.l4", "d{c}.na1", "d{c}.na2", "d{c}.ia1p",
+      "d{c}.ia2p", "d{c}.nb1", "d{c}.nb2", "d{c}.ib1p", "d{c}.ib2p", "ntap"]),
+    ("drv_pd", ["ntap", "~ds.db2p", "~ds.db1p", "ds.da1p", "ds.da2p", "ntap"],
+     ["d{c}.da1p", "d{c}.da2p", "d{c}.db1p", "d{c}.db2p", "ntap"]),
+]
+
+# ports labelled on their track above a row
+LABELS = {
+    "inp": "pair_a", "inn": "pair_a", "ch1": "drv_n", "ch2": "drv_n", "sel": "drv_n",
+    "intp": "nmux", "intn": "nmux", "ib1": "nbias_a", "ib2": "nbias_a",
+    "vdd": "pair_a", "vlogic": "drv_p", "vss": "nmux",
+}
+
+# nets that switch between the rails, kept apart from the signal nets on metal3 and above
+# a supply track from them on metal2
+CLOCKS = re.compile(r"^(d[12s]\..*|p[12][sx]b?|s[12]b?|ch[12]|sel)$")
+SIGNALS = re.compile(r"^([ocda][12][pn]|int[pn]|in[pn])$")
+
+# channel 1 and channel 2 names of the same net, for the mirror
+PARTNERS = {"s1": "s2", "s1b": "s2b", "ch1": "ch2", "ib1": "ib2", "mux.m1": "mux.m2"}
+DRIVER_SWAPS = {"na": "nb", "na1": "nb1", "lb": "lt", "fba": "fbb", "da1": "db1"}
+
+
+def mirror_net(net):
+    swaps = {**PARTNERS, **{b: a for a, b in PARTNERS.items()}}
+    if net in swaps:
+        return swaps[net]
+    match = re.fullmatch(r"([ocda])([12])([pn])|p([12])(sb?|xb?)", net)
+    if match:
+        return net.translate(str.maketrans("12", "21"))
+    match = re.fullmatch(r"(a|ci|co|d)([12])\.(.*)", net)
+    if match:
+        return f"{match[1]}{3 - int(match[2])}.{match[3]}"
+    if net.startswith("ds."):
+        swaps = {**DRIVER_SWAPS, **{b: a for a, b in DRIVER_SWAPS.items()}}
+        return "ds." + swaps.get(net[3:], net[3:])
+    return net
+
+
+# schematic
+
+def value(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+def read_cells(folder=CELLS):
+    cells = {}
+    for path in sorted(folder.glob("*.spice")):
+        current = None
+        lines = []
+        for raw in path.read_text().splitlines():
+            line = raw.split(";")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
             else:
-                mapped.append(f"{prefix}.{net}")
-        devices[f"{prefix}.{name}"] = (kind, w, l, ng, mapped)
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = {"ports": words[2:], "elements": []}
+                cells[words[1]] = current
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0][0].lower() == "x":
+                nodes = [w for w in words[1:] if "=" not in w]
+                params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                current["elements"].append((words[0], nodes[:-1], nodes[-1], params))
+    return cells
+
+
+def flatten(cells, top=TOP):
+    """Every kit device under top, named by its instance path without the leading x."""
+    devices = {}
+
+    def walk(name, prefix, ports):
+        for instance, nodes, model, params in cells[name]["elements"]:
+            local = instance[1:] if instance[0].lower() == "x" else instance
+            path = f"{prefix}.{local}" if prefix else local
+            nets = [ports.get(n, n if n in SUPPLIES or not prefix else f"{prefix}.{n}") for n in nodes]
+            if model in KIT:
+                record = {"kind": KIT[model], "w": value(params["w"]), "l": value(params["l"]),
+                          "ng": int(params.get("ng", 1)), "nets": nets}
+                devices[path] = record
+            elif model in cells:
+                walk(model, path, dict(zip(cells[model]["ports"], nets)))
+            else:
+                sys.exit(f"{instance} in {name}: no subcircuit or kit device {model}")
+
+    walk(top, "", {port: port for port in cells[top]["ports"]})
     return devices
 
 
-DEVICES = {}
-for channel in (1, 2):
-    DEVICES.update(instance_devices(f"a{channel}", AUX, CHANNEL_PORTS[channel]))
-for chopper, ports in CHOPPER_PORTS.items():
-    DEVICES.update(instance_devices(chopper, CHOPPER, ports))
-for driver, ports in DRIVER_PORTS.items():
-    DEVICES.update(instance_devices(driver, DRIVER, ports))
-for name, (kind, w, l, ng, nets) in MUX.items():
-    DEVICES[f"mux.{name}"] = (kind, w, l, ng, nets.split())
-
-# dummies at the ends of the input pair rows, gate, source and drain on vdd
-for side in ("l1", "r1", "l2", "r2"):
-    DEVICES[f"dummy.{side}"] = ("p", 5, 0.5, 1, ["vdd", "vdd", "vdd"])
-
-# placement
-# row: (name, [(x, devices)]) from the bottom up, x the left edge of the group;
-# a group whose names hold {c} is drawn for channel 1 at x and mirrored about
-# the axis for channel 2; "ntap"/"ptap" place a well or substrate contact
-
-ROWS = [
-    ("res_a", [(-84.0, ["mux.r1p"]), (5.14, ["mux.r2p"])]),
-    ("res_b", [(-84.0, ["mux.r1n"]), (5.14, ["mux.r2n"])]),
-    ("nmux", [
-        (-49.9, ["ptap", "a{c}.m5", "a{c}.m6", "ptap", "a{c}.mnc", "ptap"]),
-        (-9.02, ["mux.s1p", "mux.s1n", "mux.d1p", "mux.d1n", "ptap", "mux.d2n", "mux.d2p", "mux.s2n", "mux.s2p"]),
-    ]),
-    ("nsink", [
-        (-58.0, ["ptap", "a{c}.m3", "a{c}.m4", "ptap", "a{c}.m11a", "a{c}.m11b", "a{c}.m12", "ptap"]),
-    ]),
-    ("nbias", [
-        (-60.0, ["ptap", "a{c}.mb", "a{c}.mbt", "a{c}.mbp", "a{c}.mct", "ptap", "a{c}.mr1", "a{c}.mr2", "ptap"]),
-    ]),
-    ("pair1", [
-        (-26.0, ["ptap", "ci{c}.s1", "ci{c}.s2", "ci{c}.s3", "ci{c}.s4"]),
-        (-13.32, ["ntap", "dummy.l1", "a1.m1a", "a1.m2a", "~a2.m2a", "~a2.m1a", "~dummy.r1", "ntap"]),
-    ]),
-    ("pair2", [
-        (-26.0, ["ptap", "co{c}.s1", "co{c}.s2", "co{c}.s3", "co{c}.s4"]),
-        (-13.32, ["ntap", "dummy.l2", "a2.m1b", "a2.m2b", "~a1.m2b", "~a1.m1b", "~dummy.r2", "ntap"]),
-    ]),
-    ("pload", [
-        (-50.0, ["ntap", "a{c}.mt", "a{c}.m9", "ntap", "a{c}.m7", "a{c}.m8", "a{c}.m10", "ntap"]),
-    ]),
-    ("pbias", [
-        (-50.0, ["ntap", "a{c}.mpt", "a{c}.mpc", "a{c}.mbn", "ntap", "a{c}.mbr", "a{c}.m13", "a{c}.m14", "ntap"]),
-    ]),
-    ("drv_n", [
-        (-80.0, ["ptap", "d{c}.i1n", "d{c}.l1", "d{c}.l2", "d{c}.na3", "d{c}.na4", "d{c}.ia1n", "d{c}.ia2n",
-                 "d{c}.nb3", "d{c}.nb4", "d{c}.ib1n", "d{c}.ib2n", "ptap"]),
-        (-14.05, ["ptap", "ds.i1n", "ds.l1", "ds.l2", "ds.na3", "ds.na4", "ds.ia1n", "ds.ia2n",
-                  "ds.nb3", "ds.nb4", "ds.ib1n", "ds.ib2n", "ptap"]),
-    ]),
-    ("drv_nd", [
-        (-80.0, ["ptap", "d{c}.da1n", "d{c}.da2n", "ptap", "d{c}.db1n", "d{c}.db2n", "ptap"]),
-        (-25.86, ["ptap", "ds.da1n", "ds.da2n", "ptap", "ds.db1n", "ds.db2n", "ptap"]),
-    ]),
-    ("drv_p", [
-        (-80.0, ["ntap", "d{c}.l3", "d{c}.l4", "d{c}.na1", "d{c}.na2", "d{c}.ia1p", "d{c}.ia2p",
-                 "d{c}.nb1", "d{c}.nb2", "d{c}.ib1p", "d{c}.ib2p", "ntap"]),
-        (-42.0, ["vlogic:ntap", "d{c}.i1p"]),
-        (-25.86, ["ntap", "ds.l3", "ds.l4", "ds.na1", "ds.na2", "ds.ia1p", "ds.ia2p",
-                  "ds.nb1", "ds.nb2", "ds.ib1p", "ds.ib2p", "ntap"]),
-        (12.0, ["vlogic:ntap", "ds.i1p"]),
-    ]),
-    ("drv_pd", [
-        (-80.0, ["ntap", "d{c}.da1p", "d{c}.da2p", "d{c}.db1p", "d{c}.db2p", "ntap"]),
-        (-25.86, ["ntap", "ds.da1p", "ds.da2p", "ds.db1p", "ds.db2p", "ntap"]),
-    ]),
-]
-
-# the dummy centre capacitors, lower left corner of the mim, over the
-# resistor rows; their plates reach the wiring through the drops below
-CAPS = [("mux.cm1", "m1", -66.0), ("mux.cm2", "m2", 40.0)]
-CAP_SIZE = 26.0
-
-# wiring
-# CHANNELS: the metal2 tracks above each row, bottom up, each a list of nets
-# that share it side by side; every pin of the row drops a metal3 stub onto
-# its net's track. SPINES: metal3 verticals (net, x, rows) that land on the
-# net's track in each listed row's channel. DROPS: the capacitor plates'
-# via stacks (capacitor, plate, x, row) onto their net's track. EXTENTS:
-# tracks drawn past their reach; intp and intn span the whole multiplexer,
-# so that every selector stub crosses both alike.
-
-CHANNELS = {
-    "res_a": [
-        "m1 d1p d2p m2",
-    ],
-    "res_b": [
-        "m1 d1n d2n m2",
-        "vss",
-        "",
-    ],
-    "nmux": [
-        "s2",
-        "s1",
-        "vss",
-        "",
-        "a1.foldn intp a2.foldn",
-        "a1.nc intn a2.nc",
-        "o1n c1n c2n o2n",
-        "a1.foldp d1p d2p a2.foldp",
-        "o1p d1n d2n o2p",
-        "c1p c2p",
-    ],
-    "nsink": [
-        "ib1 a1.foldp a1.ct a2.ct a2.foldp ib2",
-        "a1.foldn a2.foldn",
-        "a1.sx a2.sx",
-        "a1.vr a2.vr",
-        "a1.cm a2.cm",
-        "o1p o2p",
-        "o1n o2n",
-        "vss",
-        "",
-    ],
-    "nbias": [
-        "ib1 a1.ct a2.ct ib2",
-        "a1.vr a2.vr",
-        "a1.pt a1.pc a1.vr1 a2.vr1 a2.pc a2.pt",
-        "vss",
-        "",
-    ],
-    "pair1": [
-        "a1p a2p",
-        "a1.foldp a2.foldp",
-        "a1n a2n",
-        "a1.foldn a2.foldn",
-        "a1.tail a2.tail",
-        "",
-        "inp",
-        "",
-        "inn",
-        "",
-        "vdd",
-        "",
-        "vss",
-        "",
-        "p1s p2s",
-        "p1x p2x",
-    ],
-    "pair2": [
-        "c1p a1p c2p",
-        "o1p a2p o2p",
-        "o1n a1n o2n",
-        "c1n a1.foldn c2n",
-        "a1.foldp",
-        "a2.foldp",
-        "a2.foldn",
-        "a2n",
-        "a2.tail",
-        "a1.tail",
-        "vdd",
-        "",
-        "vss",
-        "",
-        "p1sb p2sb",
-        "p1xb p2xb",
-    ],
-    "pload": [
-        "a1.pt a1.pc a2.pc a2.pt",
-        "a1.tail a2.tail",
-        "a1.cm a2.cm",
-        "o1p o2p",
-        "a1.topn a1.topp a2.topp a2.topn",
-        "o1n o2n",
-        "vdd",
-        "",
-    ],
-    "pbias": [
-        "a1.pt a2.pt",
-        "a1.nc a2.nc",
-        "a1.sx a2.sx",
-        "a1.vr a2.vr",
-        "a1.pc a2.pc",
-        "a1.cm a2.cm",
-        "vdd",
-        "",
-    ],
-    "drv_n": [
-        "vss",
-        "",
-        "d1.lt d1.fba p1xb s2 ds.nb s1 p2xb d2.fba d2.lt",
-        "d1.lb d1.fbb sel ds.na s1b d2.fbb d2.lb",
-        "d1.inb d1.na p1x ds.lb ds.fbb p2x d2.na d2.inb",
-        "ch1 p1sb d1.nb ds.lt d2.nb p2sb ch2",
-        "p1s ds.inb s2b p2s",
-        "ds.fba",
-    ],
-    "drv_nd": [
-        "vss",
-        "",
-        "p1s d1.fba d1.fbb ds.da1 ds.fba ds.fbb d2.fbb d2.fba p2s",
-        "d1.da1 p1x d1.db1 s2 s1 d2.db1 p2x d2.da1",
-        "ds.db1",
-    ],
-    "drv_p": [
-        "vdd",
-        "",
-        "vlogic",
-        "",
-        "d1.lt d1.fba p1xb s2 ds.nb1 s1 p2xb d2.fba d2.lt",
-        "d1.lb d1.fbb ds.lt ds.inb d2.fbb d2.lb",
-        "d1.inb ds.lb ds.fbb d2.inb",
-        "ch1 sel ch2",
-        "d1.na1 d1.na p1x ds.na1 ds.na p2x d2.na d2.na1",
-        "p1sb d1.nb s2b d2.nb p2sb",
-        "p1s d1.nb1 ds.fba d2.nb1 p2s",
-        "ds.nb",
-        "s1b",
-    ],
-    "drv_pd": [
-        "vdd",
-        "",
-        "p1s p1x s2 ds.da1 s1 p2x p2s",
-        "d1.da1 d1.fba d1.fbb ds.fba d2.fbb d2.fba d2.da1",
-        "d1.db1 ds.db1 d2.db1",
-        "ds.fbb",
-    ],
-}
-SPINES = [
-    ("vss", -26.8, ['res_b', 'nmux', 'nsink', 'nbias', 'pair1', 'pair2', 'drv_n', 'drv_nd']),
-    ("vss", 26.8, ['res_b', 'nmux', 'nsink', 'nbias', 'pair1', 'pair2', 'drv_n', 'drv_nd']),
-    ("vdd", -27.85, ['pair1', 'pair2', 'pload', 'pbias', 'drv_p', 'drv_pd']),
-    ("vdd", 27.85, ['pair1', 'pair2', 'pload', 'pbias', 'drv_p', 'drv_pd']),
-    ("p1s", -63.88, ['pair1', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("p2s", 63.88, ['pair1', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("p1x", -46.8, ['pair1', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("p2x", 46.8, ['pair1', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("s1", 30.915, ['nmux', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("s2", -30.915, ['nmux', 'drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("a1.foldn", -18.21, ['nmux', 'nsink', 'pair1', 'pair2']),
-    ("a2.foldn", 18.21, ['nmux', 'nsink', 'pair1', 'pair2']),
-    ("a1.foldp", -22.19, ['nmux', 'nsink', 'pair1', 'pair2']),
-    ("a2.foldp", 22.19, ['nmux', 'nsink', 'pair1', 'pair2']),
-    ("d1.fba", -59.635, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("d2.fba", 59.635, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("d1.fbb", -51.93, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("d2.fbb", 51.93, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("ds.fba", 3.85, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("ds.fbb", 5.96, ['drv_n', 'drv_nd', 'drv_p', 'drv_pd']),
-    ("o1n", -32.94, ['nmux', 'nsink', 'pair2', 'pload']),
-    ("o2n", 32.94, ['nmux', 'nsink', 'pair2', 'pload']),
-    ("o1p", -34.79, ['nmux', 'nsink', 'pair2', 'pload']),
-    ("o2p", 34.79, ['nmux', 'nsink', 'pair2', 'pload']),
-    ("a1.cm", -36.45, ['nsink', 'pload', 'pbias']),
-    ("a2.cm", 36.45, ['nsink', 'pload', 'pbias']),
-    ("a1.pc", -37.29, ['nbias', 'pload', 'pbias']),
-    ("a2.pc", 37.29, ['nbias', 'pload', 'pbias']),
-    ("a1.pt", -40.29, ['nbias', 'pload', 'pbias']),
-    ("a2.pt", 40.29, ['nbias', 'pload', 'pbias']),
-    ("a1.tail", -4.65, ['pair1', 'pair2', 'pload']),
-    ("a2.tail", 4.65, ['pair1', 'pair2', 'pload']),
-    ("a1.vr", -41.1, ['nsink', 'nbias', 'pbias']),
-    ("a2.vr", 41.1, ['nsink', 'nbias', 'pbias']),
-    ("p1sb", -61.845, ['pair2', 'drv_n', 'drv_p']),
-    ("p2sb", 61.845, ['pair2', 'drv_n', 'drv_p']),
-    ("p1xb", -52.975, ['pair2', 'drv_n', 'drv_p']),
-    ("p2xb", 52.975, ['pair2', 'drv_n', 'drv_p']),
-    ("a1.ct", -7.76, ['nsink', 'nbias']),
-    ("a2.ct", 7.76, ['nsink', 'nbias']),
-    ("a1.nc", -44.49, ['nmux', 'pbias']),
-    ("a2.nc", 44.49, ['nmux', 'pbias']),
-    ("a1.sx", -42.66, ['nsink', 'pbias']),
-    ("a2.sx", 42.66, ['nsink', 'pbias']),
-    ("a1n", -9.48, ['pair1', 'pair2']),
-    ("a2n", 9.48, ['pair1', 'pair2']),
-    ("a1p", -11.65, ['pair1', 'pair2']),
-    ("a2p", 11.65, ['pair1', 'pair2']),
-    ("c1n", -25.96, ['nmux', 'pair2']),
-    ("c2n", 25.96, ['nmux', 'pair2']),
-    ("c1p", -35.59, ['nmux', 'pair2']),
-    ("c2p", 35.59, ['nmux', 'pair2']),
-    ("ch1", -73.305, ['drv_n', 'drv_p']),
-    ("ch2", 73.305, ['drv_n', 'drv_p']),
-    ("d1.da1", -66.92, ['drv_nd', 'drv_pd']),
-    ("d2.da1", 66.92, ['drv_nd', 'drv_pd']),
-    ("d1.db1", -42.61, ['drv_nd', 'drv_pd']),
-    ("d2.db1", 42.61, ['drv_nd', 'drv_pd']),
-    ("d1.inb", -78.345, ['drv_n', 'drv_p']),
-    ("d2.inb", 78.345, ['drv_n', 'drv_p']),
-    ("d1.lb", -79.98, ['drv_n', 'drv_p']),
-    ("d2.lb", 79.98, ['drv_n', 'drv_p']),
-    ("d1.lt", -80.83, ['drv_n', 'drv_p']),
-    ("d2.lt", 80.83, ['drv_n', 'drv_p']),
-    ("d1.na", -57.565, ['drv_n', 'drv_p']),
-    ("d2.na", 57.565, ['drv_n', 'drv_p']),
-    ("d1.nb", -51.115, ['drv_n', 'drv_p']),
-    ("d2.nb", 51.115, ['drv_n', 'drv_p']),
-    ("d1n", -2.98, ['res_b', 'nmux']),
-    ("d2n", 2.98, ['res_b', 'nmux']),
-    ("d1p", -7.21, ['res_a', 'nmux']),
-    ("d2p", 7.21, ['res_a', 'nmux']),
-    ("ds.da1", -12.78, ['drv_nd', 'drv_pd']),
-    ("ds.db1", 11.53, ['drv_nd', 'drv_pd']),
-    ("ds.inb", -7.345, ['drv_n', 'drv_p']),
-    ("ds.lb", -17.035, ['drv_n', 'drv_p']),
-    ("ds.lt", -14.585, ['drv_n', 'drv_p']),
-    ("ds.na", 8.13, ['drv_n', 'drv_p']),
-    ("ds.nb", 10.25, ['drv_n', 'drv_p']),
-    ("ib1", -43.48, ['nsink', 'nbias']),
-    ("ib2", 43.48, ['nsink', 'nbias']),
-    ("m1", -83.17, ['res_a', 'res_b']),
-    ("m2", 83.17, ['res_a', 'res_b']),
-    ("s1b", 15.46, ['drv_n', 'drv_p']),
-    ("s2b", 16.29, ['drv_n', 'drv_p']),
-    ("sel", -19.005, ['drv_n', 'drv_p']),
-]
-DROPS = [
-    ('mux.cm1', 'top', -60.0, 'res_b'),
-    ('mux.cm1', 'bottom', -56.0, 'res_b'),
-    ('mux.cm2', 'top', 60.0, 'res_b'),
-    ('mux.cm2', 'bottom', 56.0, 'res_b'),
-]
-LABELS = {
-    "inp": "pair1",
-    "inn": "pair1",
-    "ch1": "drv_n",
-    "ch2": "drv_n",
-    "sel": "drv_n",
-    "intp": "nmux",
-    "intn": "nmux",
-    "ib1": "nbias",
-    "ib2": "nbias",
-    "vdd": "pair1",
-    "vlogic": "drv_p",
-    "vss": "nmux",
-}
-EXTENTS = {
-    ("nmux", "intn"): (-9.0, 9.0),
-    ("nmux", "intp"): (-9.0, 9.0),
-}
+def channel_name(table, name):
+    """The table's entry for a device, where {c} may stand for the channel."""
+    if name in table:
+        return table[name]
+    for key, entry in table.items():
+        if "{c}" in key and name in (key.format(c=1), key.format(c=2)):
+            return entry
+    return None
 
 
+def units(devices, fingers=FINGERS, split=UNITS):
+    """The drawn units of every device: unit name, kind, finger width, l, fingers, nets."""
+    drawn = {}
+    for name, record in devices.items():
+        count = channel_name(split, name) or 1
+        ng = channel_name(fingers, name) or 1
+        if record["kind"] in ("rppd", "cmim"):
+            count, ng = 1, 1
+        finger = round(record["w"] / count / ng, 6)
+        if record["kind"] in ("n", "p") and (finger < 0.3 or abs(finger / 0.01 - round(finger / 0.01)) > 1e-6):
+            sys.exit(f"{name}: {record['w']:g} um in {count} x {ng} fingers gives {finger:g} um fingers, "
+                     "under 0.3 um or off the 10 nm grid")
+        for index in range(1, count + 1):
+            unit = f"{name}#{index}" if count > 1 else name
+            drawn[unit] = {"device": name, "kind": record["kind"], "w": finger * ng, "l": record["l"],
+                           "ng": ng, "nets": record["nets"]}
+    return drawn
 
 
-def snap(value):
-    return round(value / GRID) * GRID
+# kit pcells
 
-
-def size(value):
-    return f"{value:g}u"
+def size(number):
+    return f"{number:g}u"
 
 
 def pcell_of(kind, w, l, ng):
     if kind in ("n", "p"):
-        cell = "nmosHV" if kind == "n" else "pmosHV"
-        return cell, {"w": size(w), "l": size(l), "ng": str(ng)}
+        return ("nmosHV" if kind == "n" else "pmosHV"), {"w": size(w), "l": size(l), "ng": str(ng)}
     if kind == "rppd":
         return "rppd", {"w": size(w), "l": size(l), "b": "0"}
     if kind == "cmim":
@@ -538,15 +276,15 @@ layout.write(path)
 """
 
 
-def generate(kind, w, l, ng, devices):
+def generate(kind, w, l, ng, folder):
     cell, params = pcell_of(kind, w, l, ng)
     key = f"{cell}_w{w:g}_l{l:g}_ng{ng}"
-    path = devices / f"{key}.gds"
+    path = folder / f"{key}.gds"
     if not path.exists():
         python = os.environ.get("PYTHON_EXE")
         if not python:
             sys.exit("PYTHON_EXE must name a python with the klayout module")
-        devices.mkdir(parents=True, exist_ok=True)
+        folder.mkdir(parents=True, exist_ok=True)
         SCRATCH.mkdir(parents=True, exist_ok=True)
 
         # the kit's pcell library writes and deletes a fixed file in the temporary folder as it
@@ -560,14 +298,15 @@ def generate(kind, w, l, ng, devices):
 
 
 class Master:
-    def __init__(self, kind, w, l, ng, devices):
-        key, path = generate(kind, w, l, ng, devices)
+    def __init__(self, kind, w, l, ng, folder):
+        key, path = generate(kind, w, l, ng, folder)
         library = gdstk.read_gds(str(path))
         cell = next(c for c in library.cells if c.name == "device")
         cell.name = key
         for label in list(cell.labels):
             cell.remove(label)
         self.cell = cell
+        self.kind = kind
 
         def boxes(layer):
             result = []
@@ -593,19 +332,318 @@ class Master:
             self.width = y1 - y0
             self.height = w
             self.pads = [((p[1] + p[3]) / 2, (p[0] + p[2]) / 2) for p in pads]
+        elif kind == "cmim":
+            (x0, y0), (x1, y1) = cell.bounding_box()
+            self.origin = (-x0, -y0)
+            self.width = x1 - x0
+            self.height = y1 - y0
 
 
-class Layout:
-    def __init__(self, devices):
+def snap(number):
+    return round(number / GRID) * GRID
+
+
+# placement
+
+class Placed:
+    """One entry of a row: a device unit, a tap or a dummy, at its x with its pins."""
+
+    def __init__(self, name, master, x, flip, nets, well):
+        self.name, self.master, self.x, self.flip, self.nets, self.well = name, master, x, flip, nets, well
+        self.pins = []      # (x, local y, net, kind)
+
+
+class Floor:
+    def __init__(self, devices, folder, rows=ROWS):
         self.devices = devices
-        self.library = gdstk.Library("fillin_core", unit=1e-6, precision=1e-9)
-        self.top = self.library.new_cell("fillin_core")
+        self.folder = folder
         self.masters = {}
-        self.pins = {}        # row: [(x, y, net)]
-        self.rows = {}        # row: (y, top)
-        self.extent = {}      # row: (x0, x1)
-        self.wells = []       # (net, x0, y0, x1, y1)
-        self.mos_rows = []
+        self.rows = []          # (name, [Placed])
+        self.used = set()
+        for name, centre, side in rows:
+            self.rows.append((name, self.place_row(name, centre, side)))
+        missing = sorted(set(devices) - self.used)
+        if missing:
+            sys.exit(f"devices with no place in the rows: {' '.join(missing)}")
+
+    def master(self, kind, w, l, ng):
+        key = (kind, round(w, 6), round(l, 6), ng)
+        if key not in self.masters:
+            self.masters[key] = Master(kind, round(w, 6), round(l, 6), ng, self.folder)
+        return self.masters[key]
+
+    def resolve(self, entry, neighbour):
+        """Master, nets and well of a row entry."""
+        if entry.endswith("tap"):
+            if entry.endswith("ptap"):
+                return self.master("ptap1", 1, 1, 0), ["vss"], None
+            well = entry.split(":")[0] if ":" in entry else "vdd"
+            return self.master("ntap1", 1, 1, 0), [well], well
+        if entry == "dummy":
+            unit = self.devices[neighbour]
+            supply = "vss" if unit["kind"] == "n" else unit["nets"][3]
+            master = self.master(unit["kind"], unit["w"], unit["l"], unit["ng"])
+            return master, [supply] * 4, (supply if unit["kind"] == "p" else None)
+        if entry not in self.devices:
+            sys.exit(f"row entry {entry} is no device of the schematic")
+        if entry in self.used:
+            sys.exit(f"{entry} is placed twice")
+        self.used.add(entry)
+        unit = self.devices[entry]
+        ng = unit["ng"]
+        master = self.master(unit["kind"], unit["w"], unit["l"], ng)
+        nets = unit["nets"]
+        well = None
+        if unit["kind"] == "p":
+            well = nets[3]
+        elif unit["kind"] == "n" and nets[3] != "vss":
+            sys.exit(f"{entry}: nmos bulk on {nets[3]}, not the substrate")
+        return master, nets, well
+
+    def place_row(self, row, centre, side):
+        entries = [(e, False) for e in centre]
+        right = [(e.format(c=2), False) for e in side]
+        left = [(e.format(c=1), True) for e in reversed(side)]
+        sequence = left + entries + right
+        names = [e.lstrip("~") for e, _ in sequence]
+
+        resolved = []
+        for index, (entry, turned) in enumerate(sequence):
+            name = entry.lstrip("~")
+            flip = turned != entry.startswith("~")
+            neighbour = None
+            if name == "dummy":
+                step = 1 if index + 1 < len(names) and names[index + 1] not in ("dummy",) \
+                    and not names[index + 1].endswith("tap") else -1
+                neighbour = names[index + step]
+            master, nets, well = self.resolve(name, neighbour)
+            resolved.append((name, master, nets, well, flip))
+
+        # widths and gaps; the centre sits on the axis and the sides mirror each other
+        gaps = []
+        for first, second in zip(resolved, resolved[1:]):
+            wells = (first[3], second[3])
+            if wells[0] and wells[1] and wells[0] != wells[1]:
+                gaps.append(WELL_SPLIT_GAP)
+            elif bool(wells[0]) != bool(wells[1]) and first[1].kind not in ("rppd", "cmim") \
+                    and second[1].kind not in ("rppd", "cmim"):
+                gaps.append(WELL_EDGE_GAP)
+            else:
+                gaps.append(GAP)
+        widths = [r[1].width for r in resolved]
+        start = len(left)
+        stop = start + len(centre)
+        positions = [0.0] * len(resolved)
+        if centre:
+            cursor = -(sum(widths[start:stop]) + sum(gaps[start:stop - 1])) / 2
+        else:
+            # an empty centre leaves the two sides a gap apart
+            cursor = 2.0 - gaps[start - 1] if left else 0.0
+        for index in range(start, len(resolved)):
+            if index > start:
+                cursor += widths[index - 1] + gaps[index - 1]
+            positions[index] = cursor
+        for index in range(stop, len(resolved)):
+            positions[len(resolved) - 1 - index] = -(positions[index] + widths[index])
+
+        placed = []
+        for (name, master, nets, well, flip), x in zip(resolved, positions):
+            item = Placed(name, master, snap(x), flip, nets, well)
+            self.add_pins(item)
+            placed.append(item)
+        return placed
+
+    def add_pins(self, item):
+        master, x = item.master, item.x
+        if master.kind in ("ntap1", "ptap1"):
+            item.pins.append((x + 0.5, 0.5, item.nets[0], "tap"))
+        elif master.kind in ("n", "p"):
+            drain, gate, source = item.nets[:3]
+
+            def at(local):
+                return x + (master.width - local if item.flip else local)
+
+            gate_x = at((master.polys[0][0] + master.polys[0][1]) / 2)
+            item.pins.append((gate_x, master.height + 0.33, gate, "gate"))
+            for index, strip in enumerate(master.strips):
+                item.pins.append((at(strip), master.height / 2, source if index % 2 == 0 else drain, "strip"))
+        elif master.kind == "rppd":
+            origin = x + master.span[1]
+            ends = sorted(origin - py for py, px in master.pads)
+            for end, net in zip(ends, item.nets[:2]):
+                item.pins.append((end, master.pads[0][1], net, "end"))
+        elif master.kind == "cmim":
+            # via stacks above the capacitor to the top plate and the bottom plate
+            centre = x + master.width / 2
+            item.pins.append((centre, None, item.nets[0], "top"))
+            item.pins.append((x + 1.5 if centre < 0 else x + master.width - 1.5, None, item.nets[1], "bottom"))
+
+
+# wiring
+
+class Router:
+    def __init__(self, floor):
+        self.floor = floor
+        self.index = {name: i for i, (name, _) in enumerate(floor.rows)}
+        self.stubs = {}       # row: [(x, net)]
+        self.nets = {}        # net: set of rows with pins
+        for name, placed in floor.rows:
+            self.stubs[name] = [(p[0], p[2]) for item in placed for p in item.pins]
+            for item in placed:
+                for p in item.pins:
+                    self.nets.setdefault(p[2], set()).add(name)
+        self.spines = []      # (x, first row index, last row index, net)
+
+    def clearance(self, one, two, dx, strict):
+        # the same net on the same column shares its vias, anywhere else it keeps the pitch
+        if one == two and abs(dx) < 1e-6:
+            return 0.0
+        if strict and (CLOCKS.match(one) and SIGNALS.match(two)) or (CLOCKS.match(two) and SIGNALS.match(one)):
+            return CLEARANCE
+        return METAL3_PITCH
+
+    def free(self, x, first, last, net, strict):
+        for row_index in range(first, last + 1):
+            for sx, other in self.stubs[self.floor.rows[row_index][0]]:
+                need = self.clearance(net, other, sx - x, strict)
+                if abs(sx - x) < need:
+                    return False
+        for sx, lo, hi, other in self.spines:
+            if lo <= last and first <= hi:
+                need = self.clearance(net, other, sx - x, strict)
+                if abs(sx - x) < need:
+                    return False
+        return True
+
+    def search(self, nets_at, start, pair):
+        """Nearest x to start that clears everything for each (net, rows) under x and, for a pair, -x."""
+        for strict in (True, False):
+            for step in range(int(SEARCH / 0.05)):
+                for sign in (1, -1):
+                    x = snap(start + sign * step * 0.05)
+                    if pair and abs(x) < METAL3_PITCH:
+                        continue
+                    spots = [(x, nets_at[0])] + ([(-x, nets_at[1])] if pair else [])
+                    if all(self.free(px, rows[0], rows[1], net, strict) for px, (net, rows) in spots):
+                        return x
+        sys.exit(f"no free metal3 column for {nets_at[0][0]}")
+
+    def route(self):
+        spanning = {net: rows for net, rows in self.nets.items() if len(rows) > 1}
+        done = set()
+        order = sorted(spanning, key=lambda n: (-(max(self.index[r] for r in spanning[n])
+                                                   - min(self.index[r] for r in spanning[n])), n))
+        for net in order:
+            if net in done:
+                continue
+            partner = mirror_net(net)
+            rows = sorted(self.index[r] for r in spanning[net])
+            span = (rows[0], rows[-1])
+            xs = [p[0] for name in sorted(spanning[net]) for p in self.stubs[name] if p[1] == net]
+            centre = sum(xs) / len(xs)
+            if partner != net and partner in spanning:
+                # channel 1 to the left and its mirror net at the mirrored place
+                if centre > 0:
+                    net, partner, centre = partner, net, -centre
+                rows_partner = sorted(self.index[r] for r in spanning[partner])
+                x = self.search([(net, span), (partner, (rows_partner[0], rows_partner[-1]))], centre, True)
+                self.add(net, x, span)
+                self.add(partner, -x, (rows_partner[0], rows_partner[-1]))
+                done.update((net, partner))
+            else:
+                # a net that maps onto itself: one spine on the axis or a mirrored pair
+                if self.free(0.0, span[0], span[1], net, True):
+                    self.add(net, 0.0, span)
+                else:
+                    x = self.search([(net, span), (net, span)], -abs(centre) if centre else -1.0, True)
+                    self.add(net, x, span)
+                    self.add(net, -x, span)
+                done.add(net)
+
+    def add(self, net, x, span):
+        self.spines.append((x, span[0], span[1], net))
+
+
+def assign_tracks(floor, router):
+    """Metal2 tracks above each row: spans from the stubs and spines, packed by class."""
+    tracks = {}     # row: {net: (index, left, right)}
+    counts = {}
+    for index, (row, placed) in enumerate(floor.rows):
+        reach = {}
+        for item in placed:
+            for p in item.pins:
+                reach.setdefault(p[2], []).append(p[0])
+        for x, lo, hi, net in router.spines:
+            if lo <= index <= hi and net in reach:
+                reach[net].append(x)
+        spans = {}
+        for net, xs in reach.items():
+            left, right = min(xs) - 0.15, max(xs) + 0.15
+            if right - left < 1.0:
+                left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
+            spans[net] = (left, right)
+        if any(SIGNALS.match(n) for n in spans) and any(CLOCKS.match(n) for n in spans):
+            supply = "vss" if "vss" in spans else "vdd"
+            if supply in spans:
+                # the separating supply runs the whole width of the row's clock and signal tracks
+                spans[supply] = (min(s[0] for s in spans.values()), max(s[1] for s in spans.values()))
+
+        def group(net):
+            if net in SUPPLIES:
+                return 1
+            return 2 if CLOCKS.match(net) else 0
+
+        occupied = []     # per track: [(left, right)]
+        placed_tracks = {}
+
+        def fits(track, members):
+            for member in members:
+                left, right = spans[member]
+                for slot in range(track, track + (2 if member in SUPPLIES else 1)):
+                    while len(occupied) <= slot:
+                        occupied.append([])
+                    if any(l < right + 0.25 and left < r + 0.25 for l, r in occupied[slot]):
+                        return False
+            return True
+
+        for level in (0, 1, 2):
+            base = len(occupied)
+            members = sorted((n for n in spans if group(n) == level), key=lambda n: (spans[n][0], n))
+            for net in members:
+                if net in placed_tracks:
+                    continue
+                partner = mirror_net(net)
+                together = [net]
+                if partner != net and partner in members and partner not in placed_tracks:
+                    (l1, r1), (l2, r2) = spans[net], spans[partner]
+                    # a net whose mirror overlaps it takes a track of its own
+                    if not (l1 < r2 + 0.25 and l2 < r1 + 0.25):
+                        together.append(partner)
+                track = base
+                while not fits(track, together):
+                    track += 1
+                for member in together:
+                    for slot in range(track, track + (2 if member in SUPPLIES else 1)):
+                        occupied[slot].append(spans[member])
+                    placed_tracks[member] = (track, *spans[member])
+        tracks[row] = placed_tracks
+        counts[row] = len(occupied)
+    return tracks, counts
+
+
+# drawing
+
+class Drawing:
+    def __init__(self, floor, router, tracks, counts):
+        self.floor, self.router, self.tracks, self.counts = floor, router, tracks, counts
+        self.library = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell(TOP)
+        for master in floor.masters.values():
+            self.library.add(master.cell)
+        self.metal3 = []
+        self.metal4 = []
+        self.row_y = {}
+        self.track_y = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         self.top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
@@ -613,234 +651,148 @@ class Layout:
     def square(self, layer, x, y, half):
         self.rect(layer, x - half, y - half, x + half, y + half)
 
-    def master(self, kind, w, l, ng):
-        key = (kind, w, l, ng)
-        if key not in self.masters:
-            self.masters[key] = Master(kind, w, l, ng, self.devices)
-            self.library.add(self.masters[key].cell)
-        return self.masters[key]
+    def levels(self):
+        y = 0.0
+        for row, placed in self.floor.rows:
+            height = max(item.master.height for item in placed)
+            self.row_y[row] = (y, height)
+            top = y + height + 0.75
+            for net, (track, left, right) in self.tracks[row].items():
+                self.track_y[(row, net)] = top + 0.5 + TRACK_PITCH * track
+            y = top + 0.5 + TRACK_PITCH * max(self.counts[row] - 1, 0) + 1.8
 
-    # a pin: via1 on its metal1, a metal2 landing and via2 under the stub
-    def pin(self, row, x, y, net, widen=True):
+    def draw_devices(self):
+        for row, placed in self.floor.rows:
+            y, height = self.row_y[row]
+            for item in placed:
+                master = item.master
+                if master.kind == "rppd":
+                    self.top.add(gdstk.Reference(master.cell, (snap(item.x + master.span[1]), snap(y)),
+                                                 rotation=math.pi / 2))
+                elif master.kind == "cmim":
+                    origin = (snap(item.x + master.origin[0]), snap(y + master.origin[1]))
+                    self.top.add(gdstk.Reference(master.cell, origin))
+                elif item.flip:
+                    self.top.add(gdstk.Reference(master.cell, (snap(item.x + master.width), snap(y)),
+                                                 rotation=math.pi, x_reflection=True))
+                else:
+                    self.top.add(gdstk.Reference(master.cell, (snap(item.x), snap(y))))
+                if master.kind in ("n", "p"):
+                    self.gate_strap(item, y)
+                for px, py, net, kind in item.pins:
+                    if kind in ("top", "bottom"):
+                        self.drop(item, row, px, net, kind, y)
+                    else:
+                        self.pin(row, px, y + py, net, widen=kind == "strip")
+
+    def gate_strap(self, item, y):
+        master = item.master
+
+        def at(local):
+            return item.x + (master.width - local if item.flip else local)
+
+        edges = [at(edge) for poly in master.polys for edge in poly]
+        height = master.height
+        self.rect(GATPOLY, min(edges), y + height + 0.18, max(edges), y + height + 0.48)
+        centres = sorted(at((p[0] + p[1]) / 2) for p in master.polys)
+        for centre in centres:
+            self.rect(CONT, centre - 0.08, y + height + 0.25, centre + 0.08, y + height + 0.41)
+        self.rect(METAL1, centres[0] - 0.2, y + height + 0.2, centres[-1] + 0.2, y + height + 0.46)
+
+    # a pin: via1 on its metal1, a metal2 landing, via2 and a metal3 stub up to its track
+    def pin(self, row, x, y, net, widen):
         if widen:
             self.rect(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
         self.square(VIA1, x, y, 0.095)
         self.rect(METAL2, x - 0.1, y - 0.38, x + 0.1, y + 0.38)
         self.square(VIA2, x, y, 0.095)
-        self.pins[row].append((x, y, net))
+        top = self.track_y[(row, net)]
+        self.rect(METAL3, x - 0.1, y - 0.145, x + 0.1, top + 0.145)
+        self.square(VIA2, x, top, 0.095)
+        self.metal3.append((x, y - 0.145, top + 0.145, net))
 
-    def place_mos(self, row, name, x, y, flip):
-        kind, w, l, ng, nets = DEVICES[name]
-        drain, gate, source = nets
-        master = self.master(kind, w, l, ng)
-        width, height = master.width, master.height
-        if flip:
-            self.top.add(gdstk.Reference(master.cell, (snap(x + width), snap(y)), rotation=math.pi, x_reflection=True))
+    # a via stack from a capacitor plate's track up to metal5
+    def drop(self, item, row, x, net, plate, y):
+        master = item.master
+        level = self.track_y[(row, net)]
+        self.square(VIA2, x, level, 0.095)
+        self.rect(METAL3, x - 0.1, level - 0.38, x + 0.1, level + 0.38)
+        self.square(VIA3, x, level, 0.095)
+        self.rect(METAL4, x - 0.1, level - 0.38, x + 0.1, level + 0.38)
+        self.square(VIA4, x, level, 0.095)
+        self.metal3.append((x, level - 0.38, level + 0.38, net))
+        self.metal4.append((x, level - 0.38, level + 0.38, net))
+        top = y + master.height
+        if plate == "top":
+            self.square(METAL5, x, level, 0.31)
+            self.square(TOPVIA1, x, level, 0.21)
+            self.rect(TOPMETAL1, x - 1.0, top - 3.0, x + 1.0, level + 0.8)
         else:
-            self.top.add(gdstk.Reference(master.cell, (snap(x), snap(y))))
+            self.rect(METAL5, x - 0.4, top - 0.6, x + 0.4, level + 0.4)
 
-        def at(local):
-            return x + (width - local if flip else local)
+    def draw_spines(self):
+        for x, first, last, net in self.router.spines:
+            levels = [self.track_y[(row, net)] for row, _ in self.floor.rows[first:last + 1]
+                      if (row, net) in self.track_y]
+            self.rect(METAL3, x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
+            self.metal3.append((x, min(levels) - 0.145, max(levels) + 0.145, net))
+            for level in levels:
+                self.square(VIA2, x, level, 0.095)
 
-        # gate strap across the fingers, contacted above the activ
-        edges = [at(edge) for poly in master.polys for edge in poly]
-        left, right = min(edges), max(edges)
-        self.rect(GATPOLY, left, y + height + 0.18, right, y + height + 0.48)
-        centres = sorted(at((p[0] + p[1]) / 2) for p in master.polys)
-        for centre in centres:
-            self.rect(CONT, centre - 0.08, y + height + 0.25, centre + 0.08, y + height + 0.41)
-        self.rect(METAL1, centres[0] - 0.2, y + height + 0.2, centres[-1] + 0.2, y + height + 0.46)
-        gate_x = at((master.polys[0][0] + master.polys[0][1]) / 2)
-        self.pin(row, gate_x, y + height + 0.33, gate, widen=False)
-        for index, strip in enumerate(master.strips):
-            self.pin(row, at(strip), y + height / 2, source if index % 2 == 0 else drain)
-        return width, height
+    def draw_tracks(self):
+        for row, nets in self.tracks.items():
+            for net, (track, left, right) in nets.items():
+                level = self.track_y[(row, net)]
+                # a supply takes the blank track above it too
+                upper = level + TRACK_PITCH + TRACK_WIDTH / 2 if net in SUPPLIES else level + TRACK_WIDTH / 2
+                self.rect(METAL2, left, level - TRACK_WIDTH / 2, right, upper)
+        for port, row in LABELS.items():
+            track, left, right = self.tracks[row][port]
+            level = self.track_y[(row, port)]
+            middle = snap((left + right) / 2)
+            self.rect(METAL2_PIN, middle - 0.1, level - TRACK_WIDTH / 2, middle + 0.1, level + TRACK_WIDTH / 2)
+            self.top.add(gdstk.Label(port, (middle, snap(level)), layer=METAL2_PIN[0], texttype=METAL2_PIN[1]))
 
-    def place_tap(self, row, kind, net, x, y):
-        master = self.master(kind, 1, 1, 0)
-        self.top.add(gdstk.Reference(master.cell, (snap(x), snap(y))))
-        self.pin(row, x + 0.5, y + 0.5, net, widen=False)
-        return 1.0, 1.0
+    def dress(self):
+        # wells, one a run of neighbours on the same supply, each with its own ntap
+        for row, placed in self.floor.rows:
+            y, height = self.row_y[row]
+            run = []
+            for item in placed + [None]:
+                if item is not None and item.well and run and run[-1].well == item.well:
+                    run.append(item)
+                    continue
+                if run:
+                    if not any(r.master.kind == "ntap1" for r in run):
+                        sys.exit(f"a {run[0].well} well in row {row} holds no ntap")
+                    x0 = run[0].x
+                    x1 = run[-1].x + run[-1].master.width
+                    top = max(r.master.height for r in run)
+                    self.rect(NWELL, x0 - WELL_MARGIN, y - WELL_MARGIN, x1 + WELL_MARGIN, y + top + WELL_MARGIN)
+                run = [item] if item is not None and item.well else []
 
-    def place_rppd(self, row, name, x, y):
-        kind, w, l, ng, nets = DEVICES[name]
-        master = self.master("rppd", w, l, 0)
-        origin = x + master.span[1]
-        self.top.add(gdstk.Reference(master.cell, (snap(origin), snap(y)), rotation=math.pi / 2))
-        ends = sorted(origin - py for py, px in master.pads)
-        for end, net in zip(ends, nets):
-            self.pin(row, end, y + master.pads[0][1], net, widen=False)
-        return master.width, master.height
+        # one thick-oxide region over every transistor row
+        rows = [(row, placed) for row, placed in self.floor.rows
+                if any(item.master.kind in ("n", "p") for item in placed)]
+        x0 = min(item.x for _, placed in rows for item in placed)
+        x1 = max(item.x + item.master.width for _, placed in rows for item in placed)
+        y0 = self.row_y[rows[0][0]][0]
+        last = self.row_y[rows[-1][0]]
+        self.rect(THICKGATEOX, x0 - 1.5, y0 - 1.5, x1 + 1.5, last[0] + last[1] + 0.5)
 
-
-# channel 2 mirrors the channel 1 group before it
-def expand(rows):
-    result = []
-    for row, groups in rows:
-        placed = []
-        for x, entries in groups:
-            if any("{c}" in entry for entry in entries):
-                placed.append((x, False, [e.replace("{c}", "1") for e in entries]))
-                placed.append((None, True, [e.replace("{c}", "2") for e in entries]))
-            else:
-                placed.append((x, False, list(entries)))
-        result.append((row, placed))
-    return result
-
-
-def entry_width(layout, entry):
-    entry = entry.lstrip("~")
-    if entry.endswith("tap"):
-        return 1.0
-    kind, w, l, ng, nets = DEVICES[entry]
-    if kind == "rppd":
-        return layout.master("rppd", w, l, 0).width
-    return layout.master(kind, w, l, ng).width
-
-
-def well_of(entry):
-    if entry.endswith("ntap"):
-        return entry.split(":")[0] if ":" in entry else "vdd"
-    if entry.endswith("ptap"):
-        return None
-    kind, w, l, ng, nets = DEVICES[entry]
-    if kind != "p":
-        return None
-    return "vlogic" if nets[2] == "vlogic" else "vdd"
-
-
-def draw(devices):
-    layout = Layout(devices)
-    track_y = {}
-    y = 0.0
-    for row, groups in expand(ROWS):
-        layout.pins[row] = []
-        heights = []
-        has_well = False
-        for x, flip, entries in groups:
-            widths = [entry_width(layout, e) for e in entries]
-            total = sum(widths) + GAP * (len(entries) - 1)
-            if flip:
-                x = -(mirror_of + total)
-                entries, widths = entries[::-1], widths[::-1]
-            else:
-                mirror_of = x
-            cursor = x
-            segment = None
-            for entry, width in zip(entries, widths):
-                turned = flip or entry.startswith("~")
-                entry = entry.lstrip("~")
-                well = well_of(entry)
-                if entry.endswith("tap"):
-                    kind = "ntap1" if entry.endswith("ntap") else "ptap1"
-                    _, height = layout.place_tap(row, kind, well if well else "vss", cursor, y)
-                elif DEVICES[entry][0] == "rppd":
-                    _, height = layout.place_rppd(row, entry, cursor, y)
-                else:
-                    _, height = layout.place_mos(row, entry, cursor, y, turned)
-                    if row not in layout.mos_rows:
-                        layout.mos_rows.append(row)
-                heights.append(height)
-                if segment and segment[0] != well:
-                    layout.wells.append((segment[0], segment[1], y, segment[2], y + segment[3]))
-                    segment = None
-                if well:
-                    has_well = True
-                    if segment:
-                        segment[2] = cursor + width
-                        segment[3] = max(segment[3], height)
-                    else:
-                        segment = [well, cursor, cursor + width, height]
-                cursor += width + GAP
-            if segment:
-                layout.wells.append((segment[0], segment[1], y, segment[2], y + segment[3]))
-            layout.extent.setdefault(row, []).append((x, cursor - GAP))
-        top = y + max(heights) + 0.75
-        layout.rows[row] = (y, top)
-        tracks = CHANNELS.get(row, [])
-        for index, nets in enumerate(tracks):
-            for net in nets.split():
-                track_y[(row, net)] = top + 0.5 + TRACK_PITCH * index
-        y = top + 0.5 + TRACK_PITCH * max(len(tracks) - 1, 0) + (1.8 if has_well else 1.2)
-    layout.track_y = track_y
-    return layout
-
-
-def wire(layout):
-    track_y = layout.track_y
-    reach = {}            # (row, net): x positions on the track
-    metal3 = []           # (x, y0, y1, net)
-    metal4 = []
-
-    def land(row, net, x):
-        if (row, net) not in track_y:
-            sys.exit(f"no track for {net} above row {row}")
-        reach.setdefault((row, net), []).append(x)
-        return track_y[(row, net)]
-
-    # stubs from every pin up to its track
-    for row, pins in layout.pins.items():
-        for x, y, net in pins:
-            top = land(row, net, x)
-            layout.rect(METAL3, x - 0.1, y - 0.145, x + 0.1, top + 0.145)
-            layout.square(VIA2, x, top, 0.095)
-            metal3.append((x, y - 0.145, top + 0.145, net))
-
-    # spines between the channels, clear of every stub in the rows they cross
-    for net, x, rows in SPINES:
-        levels = [land(row, net, x) for row in rows]
-        layout.rect(METAL3, x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
-        metal3.append((x, min(levels) - 0.145, max(levels) + 0.145, net))
-        for level in levels:
-            layout.square(VIA2, x, level, 0.095)
-
-    # capacitors and the via stacks to their plates
-    drops = {}
-    for name, plate, x, row in DROPS:
-        net = next(c[1] for c in CAPS if c[0] == name) if plate == "top" else "vss"
-        level = land(row, net, x)
-        drops[(name, plate)] = (x, level)
-        layout.square(VIA2, x, level, 0.095)
-        layout.rect(METAL3, x - 0.1, level - 0.38, x + 0.1, level + 0.38)
-        layout.square(VIA3, x, level, 0.095)
-        layout.rect(METAL4, x - 0.1, level - 0.38, x + 0.1, level + 0.38)
-        layout.square(VIA4, x, level, 0.095)
-        metal3.append((x, level - 0.38, level + 0.38, net))
-        metal4.append((x, level - 0.38, level + 0.38, net))
-    master = layout.master("cmim", CAP_SIZE, CAP_SIZE, 0)
-    for name, net, x in CAPS:
-        top_x, top_y = drops[(name, "top")]
-        bottom_x, bottom_y = drops[(name, "bottom")]
-        bottom = max(top_y, bottom_y) + 1.2
-        layout.top.add(gdstk.Reference(master.cell, (snap(x), snap(bottom))))
-        layout.square(METAL5, top_x, top_y, 0.31)
-        layout.square(TOPVIA1, top_x, top_y, 0.21)
-        layout.rect(TOPMETAL1, top_x - 1.0, top_y - 0.8, top_x + 1.0, bottom + 2.0)
-        layout.rect(METAL5, bottom_x - 0.4, bottom_y - 0.4, bottom_x + 0.4, bottom)
-
-    # metal2 tracks over the reach of their stubs and spines
-    for (row, net), xs in EXTENTS.items():
-        reach[(row, net)].extend(xs)
-    for (row, net), xs in reach.items():
-        level = track_y[(row, net)]
-        left, right = min(xs) - 0.15, max(xs) + 0.15
-        if right - left < 1.0:
-            left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
-        # a supply takes the blank track above it too
-        upper = level + TRACK_PITCH + TRACK_WIDTH / 2 if net in SUPPLIES else level + TRACK_WIDTH / 2
-        layout.rect(METAL2, left, level - TRACK_WIDTH / 2, right, upper)
-        reach[(row, net)] = (left, right)
-
-    for port, row in LABELS.items():
-        left, right = reach[(row, port)]
-        level = track_y[(row, port)]
-        middle = snap((left + right) / 2)
-        layout.rect(METAL2_PIN, middle - 0.1, level - TRACK_WIDTH / 2, middle + 0.1, level + TRACK_WIDTH / 2)
-        layout.top.add(gdstk.Label(port, (middle, snap(level)), layer=METAL2_PIN[0], texttype=METAL2_PIN[1]))
-
-    check_spacing(metal3, "metal3")
-    check_spacing(metal4, "metal4")
-    check_tracks(reach, track_y)
+    def check(self):
+        check_spacing(self.metal3, "metal3")
+        check_spacing(self.metal4, "metal4")
+        for row, nets in self.tracks.items():
+            lines = {}
+            for net, (track, left, right) in nets.items():
+                for slot in range(track, track + (2 if net in SUPPLIES else 1)):
+                    lines.setdefault(slot, []).append((left, right, net))
+            for spans in lines.values():
+                spans.sort()
+                for first, second in zip(spans, spans[1:]):
+                    if second[0] < first[1] + 0.21:
+                        sys.exit(f"metal2 above {row}: {first[2]} meets {second[2]}")
 
 
 def check_spacing(wires, layer):
@@ -849,53 +801,46 @@ def check_spacing(wires, layer):
         for other in wires[index + 1:]:
             if other[0] - x >= 0.41:
                 break
-            if other[0] == x and other[3] == net:
+            if other[3] == net and abs(other[0] - x) < 1e-6:
                 continue
             if other[1] < y1 + 0.21 and y0 < other[2] + 0.21:
                 sys.exit(f"{layer}: {net} at {x:.3f} meets {other[3]} at {other[0]:.3f}")
 
 
-def check_tracks(reach, track_y):
-    lines = {}
-    for (row, net), (left, right) in reach.items():
-        lines.setdefault((row, round(track_y[(row, net)], 3)), []).append((left, right, net))
-    for (row, level), spans in lines.items():
-        spans.sort()
-        for first, second in zip(spans, spans[1:]):
-            if second[0] < first[1] + 0.21:
-                sys.exit(f"metal2 above {row}: {first[2]} meets {second[2]}")
-
-
-def dress(layout):
-    # wells, each on its own supply through the ntap in it
-    for net, x0, y0, x1, y1 in layout.wells:
-        layout.rect(NWELL, x0 - WELL_MARGIN, y0 - WELL_MARGIN, x1 + WELL_MARGIN, y1 + WELL_MARGIN)
-
-    # one thick-oxide region over every transistor row
-    first, last = layout.mos_rows[0], layout.mos_rows[-1]
-    x0 = min(span[0] for row in layout.mos_rows for span in layout.extent[row])
-    x1 = max(span[1] for row in layout.mos_rows for span in layout.extent[row])
-    layout.rect(THICKGATEOX, x0 - 1.5, layout.rows[first][0] - 1.5, x1 + 1.5, layout.rows[last][1] + 0.5)
+def build(folder, cells_folder=CELLS):
+    devices = flatten(read_cells(cells_folder))
+    floor = Floor(units(devices), folder)
+    router = Router(floor)
+    router.route()
+    tracks, counts = assign_tracks(floor, router)
+    drawing = Drawing(floor, router, tracks, counts)
+    drawing.levels()
+    drawing.draw_devices()
+    drawing.draw_spines()
+    drawing.draw_tracks()
+    drawing.dress()
+    drawing.check()
+    return drawing
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draws fillin_core from the kit's PCells.")
+    parser = argparse.ArgumentParser(description="Draws fillin_core from its schematic with the kit's PCells.")
     parser.add_argument("--out", type=Path, metavar="FOLDER",
                         help="folder for fillin_core.gds and its device cells "
                              "(default build/gds, with the device cells in build/layout/devices)")
+    parser.add_argument("--cells", type=Path, default=CELLS, metavar="FOLDER",
+                        help="folder of the schematic cells (default cells/)")
     options = parser.parse_args()
-    output, devices = OUTPUT, DEVICE_DIR
+    output, folder = OUTPUT, DEVICE_DIR
     if options.out:
-        output, devices = options.out / "fillin_core.gds", options.out / "devices"
+        output, folder = options.out / "fillin_core.gds", options.out / "devices"
 
-    layout = draw(devices)
-    wire(layout)
-    dress(layout)
+    drawing = build(folder, options.cells)
     output.parent.mkdir(parents=True, exist_ok=True)
     # a fixed date keeps the file the same from run to run
-    layout.library.write_gds(str(output), timestamp=datetime.datetime(2026, 1, 1))
-    (x0, y0), (x1, y1) = layout.top.bounding_box()
-    print(f"fillin_core {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(layout.top.references)} devices")
+    drawing.library.write_gds(str(output), timestamp=datetime.datetime(2026, 1, 1))
+    (x0, y0), (x1, y1) = drawing.top.bounding_box()
+    print(f"fillin_core {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(drawing.top.references)} devices")
 
 
 if __name__ == "__main__":
