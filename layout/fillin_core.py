@@ -44,7 +44,7 @@ TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.2
 WELL_MARGIN = 0.62     # NW.a enclosure of p+ activ and ntap
 METAL3_PITCH = 0.42
-CLEARANCE = 3.0        # metal3 between a clock or selector net and a signal net
+CLEARANCE = 5.0        # metal3 between a clock or selector net and a signal net
 SEARCH = 200.0
 
 SUPPLIES = {"vdd", "vss", "vlogic"}
@@ -152,6 +152,13 @@ def mirror_net(net):
         swaps = {**DRIVER_SWAPS, **{b: a for a, b in DRIVER_SWAPS.items()}}
         return "ds." + swaps.get(net[3:], net[3:])
     return net
+
+
+def pair_of(net):
+    """The other net of a differential pair of the signal path."""
+    if SIGNALS.match(net):
+        return net[:-1] + ("n" if net.endswith("p") else "p")
+    return None
 
 
 # schematic
@@ -419,7 +426,7 @@ class Floor:
             master, nets, well = self.resolve(name, neighbour)
             resolved.append((name, master, nets, well, flip))
 
-        # widths and gaps; the centre sits on the axis and the sides mirror each other
+        # widths and gaps; the centre sits on the axis with a side on each hand
         gaps = []
         for first, second in zip(resolved, resolved[1:]):
             wells = (first[3], second[3])
@@ -434,17 +441,17 @@ class Floor:
         start = len(left)
         stop = start + len(centre)
         positions = [0.0] * len(resolved)
-        if centre:
-            cursor = -(sum(widths[start:stop]) + sum(gaps[start:stop - 1])) / 2
-        else:
-            # an empty centre leaves the two sides a gap apart
-            cursor = 2.0 - gaps[start - 1] if left else 0.0
+        # an empty centre leaves the two sides 2 um apart
+        cursor = -(sum(widths[start:stop]) + sum(gaps[start:stop - 1])) / 2 if centre else 1.0
         for index in range(start, len(resolved)):
-            if index > start:
-                cursor += widths[index - 1] + gaps[index - 1]
             positions[index] = cursor
-        for index in range(stop, len(resolved)):
-            positions[len(resolved) - 1 - index] = -(positions[index] + widths[index])
+            if index + 1 < len(resolved):
+                cursor += widths[index] + gaps[index]
+        edge = positions[start] - gaps[start - 1] if centre else -1.0
+        for index in range(start - 1, -1, -1):
+            positions[index] = edge - widths[index]
+            if index > 0:
+                edge = positions[index] - gaps[index - 1]
 
         placed = []
         for (name, master, nets, well, flip), x in zip(resolved, positions):
@@ -470,7 +477,7 @@ class Floor:
         elif master.kind == "rppd":
             origin = x + master.span[1]
             ends = sorted(origin - py for py, px in master.pads)
-            for end, net in zip(ends, item.nets[:2]):
+            for end, net in zip(ends, item.nets[1::-1] if item.flip else item.nets[:2]):
                 item.pins.append((end, master.pads[0][1], net, "end"))
         elif master.kind == "cmim":
             # via stacks above the capacitor to the top plate and the bottom plate
@@ -593,39 +600,63 @@ def assign_tracks(floor, router):
                 return 1
             return 2 if CLOCKS.match(net) else 0
 
-        occupied = []     # per track: [(left, right)]
+        occupied = []     # per track: [(left, right, blank)]
         placed_tracks = {}
 
-        def fits(track, members):
-            for member in members:
-                left, right = spans[member]
-                for slot in range(track, track + (2 if member in SUPPLIES else 1)):
-                    while len(occupied) <= slot:
-                        occupied.append([])
-                    if any(l < right + 0.25 and left < r + 0.25 for l, r in occupied[slot]):
-                        return False
+        def fits(track, member, span, blank=False):
+            left, right = span
+            for slot in range(track, track + (2 if member in SUPPLIES else 1)):
+                if slot < 0:
+                    continue
+                while len(occupied) <= slot:
+                    occupied.append([])
+                if any(l < right + 0.25 and left < r + 0.25 and not (blank and b) for l, r, b in occupied[slot]):
+                    return False
             return True
+
+        def take(track, member, span, blank=False):
+            for slot in range(track, track + (2 if member in SUPPLIES else 1)):
+                if slot >= 0:
+                    occupied[slot].append((*span, blank))
+            if not blank:
+                placed_tracks[member] = (track, *span)
 
         for level in (0, 1, 2):
             base = len(occupied)
             members = sorted((n for n in spans if group(n) == level), key=lambda n: (spans[n][0], n))
+
+            # a net and its mirror that overlap take two neighbouring tracks between two blank ones,
+            # so each has the other and a blank track beside it; the lower one alternates from row to row
+            crossing = []
+            for net in members:
+                partner = mirror_net(net)
+                if partner > net and partner in members:
+                    (l1, r1), (l2, r2) = spans[net], spans[partner]
+                    if l1 < r2 + 0.25 and l2 < r1 + 0.25:
+                        crossing.append((net, partner) if index % 2 == 0 else (partner, net))
+            for lower, upper in crossing:
+                union = (min(spans[lower][0], spans[upper][0]), max(spans[lower][1], spans[upper][1]))
+                track = base
+                while not (fits(track - 1, "", union, True) and fits(track, lower, union)
+                           and fits(track + 1, upper, union) and fits(track + 2, "", union, True)):
+                    track += 1
+                take(track - 1, "", union, True)
+                take(track, lower, spans[lower])
+                take(track + 1, upper, spans[upper])
+                take(track + 2, "", union, True)
+
             for net in members:
                 if net in placed_tracks:
                     continue
                 partner = mirror_net(net)
                 together = [net]
                 if partner != net and partner in members and partner not in placed_tracks:
-                    (l1, r1), (l2, r2) = spans[net], spans[partner]
-                    # a net whose mirror overlaps it takes a track of its own
-                    if not (l1 < r2 + 0.25 and l2 < r1 + 0.25):
-                        together.append(partner)
+                    together.append(partner)
                 track = base
-                while not fits(track, together):
+                while not all(fits(track, member, spans[member]) for member in together):
                     track += 1
                 for member in together:
-                    for slot in range(track, track + (2 if member in SUPPLIES else 1)):
-                        occupied[slot].append(spans[member])
-                    placed_tracks[member] = (track, *spans[member])
+                    take(track, member, spans[member])
         tracks[row] = placed_tracks
         counts[row] = len(occupied)
     return tracks, counts
@@ -706,9 +737,15 @@ class Drawing:
         self.square(VIA1, x, y, 0.095)
         self.rect(METAL2, x - 0.1, y - 0.38, x + 0.1, y + 0.38)
         self.square(VIA2, x, y, 0.095)
-        top = self.track_y[(row, net)]
+        level = self.track_y[(row, net)]
+        top = level
+        partner = pair_of(net)
+        if partner and (row, partner) in self.track_y:
+            # both nets of a differential pair rise to the higher of their tracks, so a gate stub
+            # beside either runs beside the same length of each
+            top = max(top, self.track_y[(row, partner)])
         self.rect(METAL3, x - 0.1, y - 0.145, x + 0.1, top + 0.145)
-        self.square(VIA2, x, top, 0.095)
+        self.square(VIA2, x, level, 0.095)
         self.metal3.append((x, y - 0.145, top + 0.145, net))
 
     # a via stack from a capacitor plate's track up to metal5

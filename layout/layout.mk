@@ -11,7 +11,8 @@ build/gdstk.stamp:
 	$(PYTHON) -m pip install --quiet --no-cache-dir gdstk==1.0.2
 	touch $@
 
-build/gds/fillin_core.gds: layout/fillin_core.py build/gdstk.stamp
+# the script reads every device's size and nets from the cells
+build/gds/fillin_core.gds: layout/fillin_core.py $(wildcard cells/*.spice) build/gdstk.stamp
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a python with the klayout module"; exit 1; }
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/fillin_core.py
 
