@@ -191,10 +191,10 @@ def read_cells(folder=CELLS):
                 cells[words[1]] = current
             elif words[0].lower() == ".ends":
                 current = None
-            elif current is not None and words[0][0].lower() == "x":
+            elif current is not None:
                 nodes = [w for w in words[1:] if "=" not in w]
                 params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-                current["elements"].append((words[0], nodes[:-1], nodes[-1], params))
+                current["elements"].append((words[0], nodes[:-1], nodes[-1] if nodes else "", params))
     return cells
 
 
@@ -204,13 +204,13 @@ def flatten(cells, top=TOP):
 
     def walk(name, prefix, ports):
         for instance, nodes, model, params in cells[name]["elements"]:
-            local = instance[1:] if instance[0].lower() == "x" else instance
+            if instance[0].lower() != "x":
+                sys.exit(f"{instance} in {name}: only subcircuit instances can be drawn")
+            local = instance[1:]
             path = f"{prefix}.{local}" if prefix else local
             nets = [ports.get(n, n if n in SUPPLIES or not prefix else f"{prefix}.{n}") for n in nodes]
             if model in KIT:
-                record = {"kind": KIT[model], "w": value(params["w"]), "l": value(params["l"]),
-                          "ng": int(params.get("ng", 1)), "nets": nets}
-                devices[path] = record
+                devices[path] = {"kind": KIT[model], "w": value(params["w"]), "l": value(params["l"]), "nets": nets}
             elif model in cells:
                 walk(model, path, dict(zip(cells[model]["ports"], nets)))
             else:
@@ -231,7 +231,7 @@ def channel_name(table, name):
 
 
 def units(devices, fingers=FINGERS, split=UNITS):
-    """The drawn units of every device: unit name, kind, finger width, l, fingers, nets."""
+    """The drawn units of every device, each with its kind, width, l, fingers and nets."""
     drawn = {}
     for name, record in devices.items():
         count = channel_name(split, name) or 1

@@ -94,7 +94,7 @@ def mismatches(schematic, floor, record):
                 entry = drawn.setdefault(name, {"w": 0.0, "l": set(), "fingers": 0, "nets": set()})
                 entry["w"] += unit["w"]
                 entry["l"].add(unit["l"])
-                entry["fingers"] += item.master.cell.name.endswith(f"_ng{unit['ng']}") and unit["ng"]
+                entry["fingers"] += len(getattr(item.master, "polys", ()))
                 entry["nets"].add(tuple(item.nets))
     found = []
     for name in sorted(set(schematic) | set(drawn)):
