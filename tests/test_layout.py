@@ -136,7 +136,7 @@ def record_of(module):
     return fingers
 
 
-def test_drawing_matches_schematic(script, devices, tmp_path):
+def test_drawing_matches_schematic(script, devices):
     schematic = schematic_devices(ROOT / "cells")
     assert len(schematic) > 100
     drawing = script.build(devices)

@@ -385,3 +385,25 @@ Above f_x the offset-correction loop no longer corrects the main amplifier, so i
 With attempt 3 the loops bench lost the released offset-correction loop's operating point at typ and fast (gmin and source stepping failed, then the transient operating point with a timestep too small at xbias.enlb), where the same nodesets had served the smaller amplifier. The presettle transient now also hands the main amplifier's o1, da, tail and nz to that operating point as nodesets, and the bench then read aux_loop_pm 86.8 and 85.2 deg and f_x 5.66 and 10.06 kHz at typ and fast (`signoff sim signoff/senseamp.toml loops`, commit 8f8ede5).
 
 Attempt 3 leaves the sinks at 24.6 nV/rtHz each at the peak at typ and the pair at 15.3, and puts the buffer's phase margin at fast at 60.6 deg with the wire loads (buffer bench, both ends of the common-mode range), against 61.8 deg before.
+
+## The core redrawn from its schematic
+
+The design review of the drawn core (findings 20 to 23) found that only the input pairs were common-centroid, that channel 2's multiplexer switches were shifted copies of channel 1's, that s1 and s2 were of unequal length with the s2 spine 2 um from o1n, and that the MIM plate of channel 1's dummy centre covered one folding sink. The layout script repeated the schematic's sizes and held about 70 hand-typed spine positions, so a multiplexer switch at two fingers aborted the build on a Metal3 clash. Finding 29 showed that a ratio of totals cannot see a line that couples into one side of a pair, and finding 31 asked for both tails to be drawn common-centroid with their reference diode.
+
+The script now reads each device's w, l and nets from the cells, flattened to names such as a1.m1, and holds only the finger counts, the devices split into units, the order of each row and the classes of nets. Rows are centred on the axis from their widths, with channel 2's side to the right and channel 1's mirrored to the left. Each spine is placed at the free column nearest its pins that clears every stub of the rows it crosses, and a net and its mirror are placed as a pair. Tracks are packed in each row's channel with the signal and bias nets lowest, then the supplies, then the clock and selector nets. Both matching figures were read from build/extracted/fillin_core.spice after `signoff extract signoff/fillin_core.toml fillin_core`, by a short script outside the repository:
+
+| Drawing | Largest \|C(line, p) - C(line, n)\| x 3.3 V | Largest channel 1 to channel 2 difference of a net's total | Cell |
+|---|---|---|---|
+| before (commit 92cccc0) | 4.11 fC, s2 on o1 (1.311 and 0.066 fF) | 39.9%, d1n and d2n (2.91 and 4.06 fF) | 168.4 x 113.5 um, script of 902 lines |
+| mirrored floor plan, first build | 1.10 fC, p1sb on c1 (1.188 and 1.521 fF) | 189%, the dummy centres m1 and m2 | 160.4 x 189.5 um |
+| pair stubs to one height, dummy loads turned with their side | 0.86 fC, p2s on o2 (0.291 and 0.031 fF) | 20.0%, the CMFB tails ct | 160.4 x 188.5 um |
+| clock nets 5 um from signal nets on Metal3 | 0.24 fC, s1 on c1 (0.841 and 0.768 fF) | 20.7%, ct | 160.4 x 190.5 um |
+| mirrored nets that overlap between blank tracks (5489773) | 0.24 fC, s1 on c1 | 5.3%, ct (23.19 and 24.41 fF) | 160.4 x 197.5 um, 31,686 um2, script of 884 lines |
+
+Three causes stood out. The dummy loads of channel 1 were drawn with the schematic's pin order, not turned, so m1 reached the middle and m2 the far end. A clock gate's stub between two switch pins runs beside each pin's stub up to that pin's track, so a pair whose nets sit on different tracks couples unequally into every gate line; both stubs of a pair now rise to the higher of the two tracks. In the interleaved rows each channel's bias nets cross the axis and overlap their mirrors, so the two take neighbouring tracks of different neighbours; they now sit between two blank tracks, and the lower one alternates between the two rows of a pair. The remaining 0.24 fC is the s1 gate stubs of the multiplexer against the c1 tracks, about half the 0.5 fC limit.
+
+A multiplexer switch drawn with two fingers (mux.s1p in the script's record, a scratch copy of 5489773) built without a coordinate typed, passed DRC and LVS, and its extraction held two 1 um devices from c1p to intp. The first try, before 5489773, failed DRC (Act.b and pSD.d) because the left side of a row was placed as the mirror of the right side's widths; each side is now placed from its own. The same copy with the cells' xs1p at 3 um and xm3 and xm4 of aux_ota at 8 um passed DRC and LVS too, at 160.4 x 198.5 um. The script's spine centres were once summed over a set of rows, whose order follows Python's string hashing, so two builds at once wrote different GDS; the two-builds test caught it and the rows are now sorted.
+
+The crossed-multiplexer fault now lands the pins of channel 2's integrator switches on each other's nets in the script's pin map. The drawing stays DRC-clean, and LVS reports channel 2's input pair wired differently on a2p and a2n, because the path from the multiplexer back to the pair is symmetric in p and n (`signoff run signoff/fillin_core.toml --only faults`, 5 s).
+
+The cells give no finger count (ng) for any device of the core, so the layout test compares the drawn fingers with the script's own record there, and with the cell's ng where one is given. The cell grew from 19,113 to 31,686 um2, from the second rows of the interleaved devices, the capacitors' own row at the bottom, and the blank tracks.
