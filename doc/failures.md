@@ -125,6 +125,16 @@ The CI run of commit 453c80d, the first with the model, agree and flow benches a
 
 The CI run of commit 2c7dbed, which differs from 453c80d by doc changes and unused imports and tests alone, gave the same figures for every row of both sign-offs and took 3050 s (50.8 minutes) of wall time and 354 minutes of CPU on 8 cores (macro rows 2288 s, faults 265 s), so the same kind of machine varies by about 1.2 times from run to run. Against the plan's budget of about 50 minutes on 8 cores, the run of 453c80d took 44.6 minutes and that of 2c7dbed 50.8; on a machine of the same kind twice as slow it would take about 90 minutes, and four times as slow about 180, past the 120 minutes at which a CI run does not land. The 30-minute aim is out of reach with the model and agree benches (design review, finding 28), and each tone run is 16 minutes of wall time against the plan's 10 for a single run.
 
+The drawn core's own sign-off on the redrawn core (`signoff run signoff/fillin_core.toml`, commit 03ceabf) passed in 1011 s of wall time and 3442 s of CPU (user, from `/usr/bin/time`), with the machine's load average near 20 from a CI run and two other work trees beside it:
+
+| Check | Runs | Each run | Figures |
+|---|---|---|---|
+| drc, lvs, pex | 1 each | 22, 2 and 2 s | area 31,686 um2 |
+| core_offset and core_offset_corners | 24 | 249 to 397 s (timed from each run folder's first to last file) | -2.67 uV worst at typ (8 values from -2.67 to 1.88), -3.51 uV worst at fast (16 values at slow and fast from -3.51 to 2.70) |
+| faults (layout_mux_crossed) | 1 | 4 s | caught by lvs |
+
+The runs of core_offset took 86 to 110 s in the CI run of 453c80d on a quieter machine; the extraction now holds 1240 capacitors and 294 devices against 1082 capacitors before the redraw, so part of the rise may be the netlist and part the load, which this run does not separate.
+
 ### Where the time goes
 
 A profile of the offset deck at typ on the extracted core (perf, 25 us of the run) put about 60% of the CPU in the PSP model's evaluation and its maths library calls, and 3% in the matrix solution. The extraction holds 371 PSP devices and 1,110 capacitors against 295 and 28 with the schematic core, since the wide devices are drawn as fingers. The same deck without the extracted capacitors took the same time, so the cost is the devices. One time point takes 2.6 to 3.2 Newton iterations of 3.7 to 4.5 ms each. Every edge of the 200 kHz clock moves one driver of the core, and the drivers' switching and the settling behind it take about 85 time points over 130 ns, so 8 edges a chopping period give about 680 of its 900 points, the step limit most of the rest. The pulse train of the start-up takes 7,200 points in the first 20 us. Tolerances, the step limit and the start-up were tried against these counts this round, each on the bench's own deck from the CI run of 9d12f4a, run outside signoff with the kit's .spiceinit:
