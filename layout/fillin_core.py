@@ -90,7 +90,6 @@ PBIAS = interleave(["a{c}.mbn", "a{c}.mpt", "a{c}.mbr"], ends=["ntap"])
 # the side is drawn for channel 2 to the right and mirrored for channel 1 to the left,
 # "~" turns a device over, "dummy" copies its neighbour with every pin on the well's supply
 ROWS = [
-    ("caps", [], ["mux.cm{c}"]),
     ("res_a", [], ["mux.r{c}p"]),
     ("res_b", [], ["mux.r{c}n"]),
     ("nmux", ["ptap"], ["mux.s{c}p", "mux.s{c}n", "mux.d{c}p", "mux.d{c}n", "ptap",
@@ -120,6 +119,11 @@ ROWS = [
     ("drv_pd", ["ntap", "~ds.db2p", "~ds.db1p", "ds.da1p", "ds.da2p", "ntap"],
      ["d{c}.da1p", "d{c}.da2p", "d{c}.db1p", "d{c}.db2p", "ntap"]),
 ]
+
+# the dummy centres' capacitors sit over the rows above this one, beyond every device they
+# cover, and reach its tracks through via stacks
+CAP_ROW = "nsink"
+CAPS = ["mux.cm{c}"]
 
 # ports labelled on their track above a row
 LABELS = {
@@ -355,8 +359,9 @@ def snap(number):
 class Placed:
     """One entry of a row: a device unit, a tap or a dummy, at its x with its pins."""
 
-    def __init__(self, name, master, x, flip, nets, well):
+    def __init__(self, name, master, x, flip, nets, well, overlay=False):
         self.name, self.master, self.x, self.flip, self.nets, self.well = name, master, x, flip, nets, well
+        self.overlay = overlay
         self.pins = []      # (x, local y, net, kind)
 
 
@@ -369,6 +374,7 @@ class Floor:
         self.used = set()
         for name, centre, side in rows:
             self.rows.append((name, self.place_row(name, centre, side)))
+        self.place_caps()
         missing = sorted(set(devices) - self.used)
         if missing:
             sys.exit(f"devices with no place in the rows: {' '.join(missing)}")
@@ -406,6 +412,29 @@ class Floor:
         elif unit["kind"] == "n" and nets[3] != "vss":
             sys.exit(f"{entry}: nmos bulk on {nets[3]}, not the substrate")
         return master, nets, well
+
+    def place_caps(self):
+        index = [name for name, _ in self.rows].index(CAP_ROW)
+        for entry in CAPS:
+            masters = {}
+            for channel in (1, 2):
+                name = entry.format(c=channel)
+                masters[channel] = self.resolve(name, None)
+
+            # every row the capacitor may cover, counting each at its devices' height and 2 um of tracks
+            reach, covered = 0.0, []
+            for _, placed in self.rows[index + 1:]:
+                if reach > masters[1][0].height + 1.2:
+                    break
+                covered.extend(placed)
+                reach += max(item.master.height for item in placed) + 2.0
+            inner = max(max(-item.x, item.x + item.master.width) for item in covered) + 2.0
+
+            for channel, (master, nets, well) in masters.items():
+                x = inner if channel == 2 else -(inner + master.width)
+                item = Placed(entry.format(c=channel), master, snap(x), channel == 1, nets, None, overlay=True)
+                self.add_pins(item)
+                self.rows[index][1].append(item)
 
     def place_row(self, row, centre, side):
         entries = [(e, False) for e in centre]
@@ -480,7 +509,7 @@ class Floor:
             for end, net in zip(ends, item.nets[1::-1] if item.flip else item.nets[:2]):
                 item.pins.append((end, master.pads[0][1], net, "end"))
         elif master.kind == "cmim":
-            # via stacks above the capacitor to the top plate and the bottom plate
+            # via stacks below the capacitor to the top plate and the bottom plate
             centre = x + master.width / 2
             item.pins.append((centre, None, item.nets[0], "top"))
             item.pins.append((x + 1.5 if centre < 0 else x + master.width - 1.5, None, item.nets[1], "bottom"))
@@ -685,7 +714,7 @@ class Drawing:
     def levels(self):
         y = 0.0
         for row, placed in self.floor.rows:
-            height = max(item.master.height for item in placed)
+            height = max(item.master.height for item in placed if not item.overlay)
             self.row_y[row] = (y, height)
             top = y + height + 0.75
             for net, (track, left, right) in self.tracks[row].items():
@@ -701,7 +730,8 @@ class Drawing:
                     self.top.add(gdstk.Reference(master.cell, (snap(item.x + master.span[1]), snap(y)),
                                                  rotation=math.pi / 2))
                 elif master.kind == "cmim":
-                    origin = (snap(item.x + master.origin[0]), snap(y + master.origin[1]))
+                    bottom = self.cap_bottom(row, item)
+                    origin = (snap(item.x + master.origin[0]), snap(bottom + master.origin[1]))
                     self.top.add(gdstk.Reference(master.cell, origin))
                 elif item.flip:
                     self.top.add(gdstk.Reference(master.cell, (snap(item.x + master.width), snap(y)),
@@ -712,7 +742,7 @@ class Drawing:
                     self.gate_strap(item, y)
                 for px, py, net, kind in item.pins:
                     if kind in ("top", "bottom"):
-                        self.drop(item, row, px, net, kind, y)
+                        self.drop(row, px, net, kind, self.cap_bottom(row, item))
                     else:
                         self.pin(row, px, y + py, net, widen=kind == "strip")
 
@@ -748,9 +778,11 @@ class Drawing:
         self.square(VIA2, x, level, 0.095)
         self.metal3.append((x, y - 0.145, top + 0.145, net))
 
-    # a via stack from a capacitor plate's track up to metal5
-    def drop(self, item, row, x, net, plate, y):
-        master = item.master
+    def cap_bottom(self, row, item):
+        return max(self.track_y[(row, net)] for net in item.nets) + 1.2
+
+    # a via stack from a capacitor plate's track up to metal5, and the plate's strap above it
+    def drop(self, row, x, net, plate, bottom):
         level = self.track_y[(row, net)]
         self.square(VIA2, x, level, 0.095)
         self.rect(METAL3, x - 0.1, level - 0.38, x + 0.1, level + 0.38)
@@ -759,13 +791,12 @@ class Drawing:
         self.square(VIA4, x, level, 0.095)
         self.metal3.append((x, level - 0.38, level + 0.38, net))
         self.metal4.append((x, level - 0.38, level + 0.38, net))
-        top = y + master.height
         if plate == "top":
             self.square(METAL5, x, level, 0.31)
             self.square(TOPVIA1, x, level, 0.21)
-            self.rect(TOPMETAL1, x - 1.0, top - 3.0, x + 1.0, level + 0.8)
+            self.rect(TOPMETAL1, x - 1.0, level - 0.8, x + 1.0, bottom + 3.0)
         else:
-            self.rect(METAL5, x - 0.4, top - 0.6, x + 0.4, level + 0.4)
+            self.rect(METAL5, x - 0.4, level - 0.4, x + 0.4, bottom + 0.6)
 
     def draw_spines(self):
         for x, first, last, net in self.router.spines:
@@ -811,13 +842,23 @@ class Drawing:
         # one thick-oxide region over every transistor row
         rows = [(row, placed) for row, placed in self.floor.rows
                 if any(item.master.kind in ("n", "p") for item in placed)]
-        x0 = min(item.x for _, placed in rows for item in placed)
-        x1 = max(item.x + item.master.width for _, placed in rows for item in placed)
+        x0 = min(item.x for _, placed in rows for item in placed if not item.overlay)
+        x1 = max(item.x + item.master.width for _, placed in rows for item in placed if not item.overlay)
         y0 = self.row_y[rows[0][0]][0]
         last = self.row_y[rows[-1][0]]
         self.rect(THICKGATEOX, x0 - 1.5, y0 - 1.5, x1 + 1.5, last[0] + last[1] + 0.5)
 
     def check(self):
+        caps = [(row, item) for row, placed in self.floor.rows for item in placed if item.overlay]
+        for row, cap in caps:
+            bottom = self.cap_bottom(row, cap)
+            box = (cap.x, bottom, cap.x + cap.master.width, bottom + cap.master.height)
+            for other, placed in self.floor.rows:
+                y, _ = self.row_y[other]
+                for item in placed:
+                    if not item.overlay and item.x < box[2] and box[0] < item.x + item.master.width \
+                            and y < box[3] and box[1] < y + item.master.height:
+                        sys.exit(f"{cap.name} covers {item.name} in row {other}")
         check_spacing(self.metal3, "metal3")
         check_spacing(self.metal4, "metal4")
         for row, nets in self.tracks.items():
