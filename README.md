@@ -82,11 +82,11 @@ The model bench in the same run, without mismatch, read tau_held of 38.9, 41.8 a
 
 fillin_core is drawn by layout/fillin_core.py, which reads every device's w, l and nets from the cells under cells/ and places the kit's PCells (generated one at a time through KLayout's Python module) into build/gds/fillin_core.gds. The script holds only what the drawing adds: each device's finger count, the devices split into units, the order of the devices in each row, and the classes of nets that set the order of the tracks. Row positions follow from the devices' widths, and the Metal3 spines and Metal2 tracks are computed from the pins, so a change of size or fingers in a cell needs no coordinate typed by hand. tests/test_layout.py compares the drawn devices, their w and l, nets and finger counts with the cells, because LVS does not compare fingers.
 
-The floor plan is mirrored about a vertical axis, with channel 1 to the left and channel 2 to the right. From the bottom up it holds the dummy centres' capacitors in a row of their own, the dummy loads, the multiplexer on the axis with the cascodes beside it, the folding sinks and CMFB pairs, the nmos bias mirrors, the input pairs with each channel's choppers beside them, the tail devices with the shared reference diode, the loads, the pmos bias mirrors, the decoupling of the tail's gate line, and the three switch drivers, the selector's on the axis. The input pairs, the two tails with the reference diode, and both channels' bias mirrors are each interleaved over two rows as A1 B1 B2 A2 over A2 B2 B1 A1, so a linear gradient cancels within each pair and between the channels. Each driver's input inverter has its PMOS in an NWell of its own on vlogic.
+The floor plan is mirrored about a vertical axis, with channel 1 to the left and channel 2 to the right. From the bottom up it holds the dummy loads, the multiplexer on the axis with the cascodes beside it, the folding sinks and CMFB pairs, the nmos bias mirrors, the input pairs with each channel's choppers beside them, the tail devices with the shared reference diode, the loads, the pmos bias mirrors, the decoupling of the tail's gate line, and the three switch drivers, the selector's on the axis. The input pairs, the two tails with the reference diode, and both channels' bias mirrors are each interleaved over two rows as A1 B1 B2 A2 over A2 B2 B1 A1, so a linear gradient cancels within each pair and between the channels. Each driver's input inverter has its PMOS in an NWell of its own on vlogic. The dummy centres' capacitors sit at the two sides above the folding sinks, beyond every device of the rows they cover, with their via stacks on the sinks' tracks.
 
-The clock and selector nets keep 5 um from the signal nets on Metal3 and run above a supply track on Metal2, and both nets of each differential pair rise to the same height beside the switches' gates. On the extraction of this drawing, the largest difference of coupling from a clock or selector line to the two nets of a differential pair, times the 3.3 V swing, is 0.24 fC (s1 on c1p and c1n), and the total capacitance of every net of channel 1 is within 5.3% of its mirror in channel 2 (the CMFB tail ct). These figures were read outside the repository from build/extracted/fillin_core.spice, written by `signoff extract signoff/fillin_core.toml fillin_core` at commit 03ceabf.
+The clock and selector nets keep 5 um from the signal nets on Metal3 and run above a supply track on Metal2, and both nets of each differential pair rise to the same height beside the switches' gates. On the extraction of this drawing, the largest difference of coupling from a clock or selector line to the two nets of a differential pair, times the 3.3 V swing, is 0.24 fC (s1 on c1p and c1n), and the total capacitance of every net of channel 1 is within 4.5% of its mirror in channel 2 (the CMFB tail ct). These figures were read outside the repository from build/extracted/fillin_core.spice, written by `signoff extract signoff/fillin_core.toml fillin_core` at commit 43d2e07.
 
-The cell is 160.4 um by 197.5 um (31,686 um2), against 168.4 um by 113.5 um before the redraw, which held the schematic's sizes and about 70 spine positions in tables of its own. The extra height comes from the interleaved rows, the capacitors' own row and the blank tracks beside the nets that cross the axis. Every bench that holds fillin_core simulates its extraction (capacitance only), and signoff/fillin_core.toml signs off the drawn core on its own: DRC, LVS and the core's own input-referred offset over the mismatch set.
+The cell is 160.4 um by 166.4 um (26,704 um2), against 168.4 um by 113.5 um (19,113 um2) before the redraw, which held the schematic's sizes and about 70 spine positions in tables of its own. The extra height comes from the second rows of the interleaved devices and the blank tracks beside the nets that cross the axis. Every bench that holds fillin_core simulates its extraction (capacitance only), and signoff/fillin_core.toml signs off the drawn core on its own: DRC, LVS and the core's own input-referred offset over the mismatch set.
 
 ![fillin_core layout](doc/fillin_core_layout.png)
 

@@ -133,6 +133,8 @@ The drawn core's own sign-off on the redrawn core (`signoff run signoff/fillin_c
 | core_offset and core_offset_corners | 24 | 249 to 397 s (timed from each run folder's first to last file) | -2.67 uV worst at typ (8 values from -2.67 to 1.88), -3.51 uV worst at fast (16 values at slow and fast from -3.51 to 2.70) |
 | faults (layout_mux_crossed) | 1 | 4 s | caught by lvs |
 
+The drawing of commit 43d2e07, with the capacitors moved, was not put through the whole sign-off again. Its DRC, LVS, extraction and fault passed (`signoff run signoff/fillin_core.toml --only lock,drc,lvs,pex,faults`, 6, 2, 2 and 3 s), and `signoff sim signoff/fillin_core.toml core_offset --corner typ` read 8 values from -3.23 to 1.22 uV in 388 s of wall time and 1327 s of CPU for its 8 runs, against -2.67 to 1.88 uV on the drawing of 03ceabf.
+
 The runs of core_offset took 86 to 110 s in the CI run of 453c80d on a quieter machine; the extraction now holds 1240 capacitors and 294 devices against 1082 capacitors before the redraw, so part of the rise may be the netlist and part the load, which this run does not separate.
 
 ### Where the time goes
@@ -408,7 +410,8 @@ The script now reads each device's w, l and nets from the cells, flattened to na
 | mirrored floor plan, first build | 1.10 fC, p1sb on c1 (1.188 and 1.521 fF) | 189%, the dummy centres m1 and m2 | 160.4 x 189.5 um |
 | pair stubs to one height, dummy loads turned with their side | 0.86 fC, p2s on o2 (0.291 and 0.031 fF) | 20.0%, the CMFB tails ct | 160.4 x 188.5 um |
 | clock nets 5 um from signal nets on Metal3 | 0.24 fC, s1 on c1 (0.841 and 0.768 fF) | 20.7%, ct | 160.4 x 190.5 um |
-| mirrored nets that overlap between blank tracks (5489773) | 0.24 fC, s1 on c1 | 5.3%, ct (23.19 and 24.41 fF) | 160.4 x 197.5 um, 31,686 um2, script of 884 lines |
+| mirrored nets that overlap between blank tracks (5489773) | 0.24 fC, s1 on c1 | 5.3%, ct (23.19 and 24.41 fF) | 160.4 x 197.5 um, 31,686 um2 |
+| capacitors over the sides above the sinks (43d2e07) | 0.24 fC, s1 on c1 (0.840 and 0.767 fF) | 4.5%, ct (26.43 and 25.24 fF) | 160.4 x 166.4 um, 26,704 um2, script of 925 lines |
 
 Three causes stood out. The dummy loads of channel 1 were drawn with the schematic's pin order, not turned, so m1 reached the middle and m2 the far end. A clock gate's stub between two switch pins runs beside each pin's stub up to that pin's track, so a pair whose nets sit on different tracks couples unequally into every gate line; both stubs of a pair now rise to the higher of the two tracks. In the interleaved rows each channel's bias nets cross the axis and overlap their mirrors, so the two take neighbouring tracks of different neighbours; they now sit between two blank tracks, and the lower one alternates between the two rows of a pair. The remaining 0.24 fC is the s1 gate stubs of the multiplexer against the c1 tracks, about half the 0.5 fC limit.
 
@@ -416,4 +419,6 @@ A multiplexer switch drawn with two fingers (mux.s1p in the script's record, a s
 
 The crossed-multiplexer fault now lands the pins of channel 2's integrator switches on each other's nets in the script's pin map. The drawing stays DRC-clean, and LVS reports channel 2's input pair wired differently on a2p and a2n, because the path from the multiplexer back to the pair is symmetric in p and n (`signoff run signoff/fillin_core.toml --only faults`, 5 s).
 
-The cells give no finger count (ng) for any device of the core, so the layout test compares the drawn fingers with the script's own record there, and with the cell's ng where one is given. The cell grew from 19,113 to 31,686 um2, from the second rows of the interleaved devices, the capacitors' own row at the bottom, and the blank tracks.
+The dummy centres' capacitors first sat in a row of their own at the bottom. They now sit at the two sides above the folding sinks, over Metal3 spines and tracks only, which took 31 um off the height; their bottom plates on vss shield the spines below them from the top plates. The script stops if a capacitor would cover a device.
+
+The cells give no finger count (ng) for any device of the core, so the layout test compares the drawn fingers with the script's own record there, and with the cell's ng where one is given. The cell grew from 19,113 to 26,704 um2, from the second rows of the interleaved devices and the blank tracks.
