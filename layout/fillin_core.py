@@ -534,7 +534,7 @@ class Router:
         # the same net on the same column shares its vias, anywhere else it keeps the pitch
         if one == two and abs(dx) < 1e-6:
             return 0.0
-        if strict and (CLOCKS.match(one) and SIGNALS.match(two)) or (CLOCKS.match(two) and SIGNALS.match(one)):
+        if strict and ((CLOCKS.match(one) and SIGNALS.match(two)) or (CLOCKS.match(two) and SIGNALS.match(one))):
             return CLEARANCE
         return METAL3_PITCH
 
@@ -573,21 +573,20 @@ class Router:
             if net in done:
                 continue
             partner = mirror_net(net)
-            rows = sorted(self.index[r] for r in spanning[net])
-            span = (rows[0], rows[-1])
             xs = [p[0] for name in sorted(spanning[net]) for p in self.stubs[name] if p[1] == net]
             centre = sum(xs) / len(xs)
             if partner != net and partner in spanning:
-                # channel 1 to the left and its mirror net at the mirrored place
+                # the net on the left and its mirror at the mirrored place
                 if centre > 0:
                     net, partner, centre = partner, net, -centre
-                rows_partner = sorted(self.index[r] for r in spanning[partner])
-                x = self.search([(net, span), (partner, (rows_partner[0], rows_partner[-1]))], centre, True)
+                span, mirror_span = self.span(spanning[net]), self.span(spanning[partner])
+                x = self.search([(net, span), (partner, mirror_span)], centre, True)
                 self.add(net, x, span)
-                self.add(partner, -x, (rows_partner[0], rows_partner[-1]))
+                self.add(partner, -x, mirror_span)
                 done.update((net, partner))
             else:
                 # a net that maps onto itself: one spine on the axis or a mirrored pair
+                span = self.span(spanning[net])
                 if self.free(0.0, span[0], span[1], net, True):
                     self.add(net, 0.0, span)
                 else:
@@ -595,6 +594,10 @@ class Router:
                     self.add(net, x, span)
                     self.add(net, -x, span)
                 done.add(net)
+
+    def span(self, rows):
+        indices = sorted(self.index[row] for row in rows)
+        return indices[0], indices[-1]
 
     def add(self, net, x, span):
         self.spines.append((x, span[0], span[1], net))
