@@ -411,7 +411,7 @@ The script now reads each device's w, l and nets from the cells, flattened to na
 | pair stubs to one height, dummy loads turned with their side | 0.86 fC, p2s on o2 (0.291 and 0.031 fF) | 20.0%, the CMFB tails ct | 160.4 x 188.5 um |
 | clock nets 5 um from signal nets on Metal3 | 0.24 fC, s1 on c1 (0.841 and 0.768 fF) | 20.7%, ct | 160.4 x 190.5 um |
 | mirrored nets that overlap between blank tracks (5489773) | 0.24 fC, s1 on c1 | 5.3%, ct (23.19 and 24.41 fF) | 160.4 x 197.5 um, 31,686 um2 |
-| capacitors over the sides above the sinks (43d2e07) | 0.24 fC, s1 on c1 (0.840 and 0.767 fF) | 4.5%, ct (26.43 and 25.24 fF) | 160.4 x 166.4 um, 26,704 um2, script of 925 lines |
+| capacitors over the sides above the sinks (43d2e07) | 0.24 fC, s1 on c1 (0.840 and 0.767 fF) | 4.5%, ct (26.43 and 25.24 fF) | 160.4 x 166.4 um, 26,704 um2, script of 928 lines |
 
 Three causes stood out. The dummy loads of channel 1 were drawn with the schematic's pin order, not turned, so m1 reached the middle and m2 the far end. A clock gate's stub between two switch pins runs beside each pin's stub up to that pin's track, so a pair whose nets sit on different tracks couples unequally into every gate line; both stubs of a pair now rise to the higher of the two tracks. In the interleaved rows each channel's bias nets cross the axis and overlap their mirrors, so the two take neighbouring tracks of different neighbours; they now sit between two blank tracks, and the lower one alternates between the two rows of a pair. The remaining 0.24 fC is the s1 gate stubs of the multiplexer against the c1 tracks, about half the 0.5 fC limit.
 
