@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from measure import coupling
 from measure.decks import inline, run_side_by_side, signoff_netlist, signoff_vdd
 from measure.script import Parser, report, run, run_folder
 from model.bench import from_files, write_decks
@@ -14,6 +15,11 @@ channel's noise) and benches/model_core.sp (one copy of the core into the
 integrator, its input reversed and its selector held and in fill-in within the
 run) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then the model. Writes
 model.json in $SIGNOFF_DIR.
+
+Before the runs, reads the capacitors of fillin_core in $SIGNOFF_NETLIST: the
+charge that each clock or selector line puts differentially into each signal
+pair over a swing of the corner's vdd, and the totals of each net of channel 1
+against its mirror in channel 2, with the whole table in coupling.txt.
 """
 
 
@@ -28,6 +34,8 @@ def main():
     folder = run_folder()
     header, netlist = signoff_netlist(options.drawn)
     vdd = signoff_vdd()
+    matching, named, rows = coupling.figures(netlist.read_text(errors="replace"), vdd)
+    (folder / "coupling.txt").write_text(named + "\n" + rows)
 
     seconds = run_side_by_side(folder, write_decks(folder, header, netlist, inline))
     model = from_files(folder, options.from_us * 1e-6, vdd)
@@ -39,7 +47,9 @@ def main():
                "fillin_gain_101_db": held_101 - fillin_101, "tone_held_101_dbc": held_101,
                "tone_fillin_101_dbc": fillin_101}
     figures.update(model.figures)
+    figures.update(matching)
     figures.update({f"{name}_seconds": value for name, value in seconds.items()})
+    print(named, end="", flush=True)
     report(figures)
 
 

@@ -385,3 +385,19 @@ Above f_x the offset-correction loop no longer corrects the main amplifier, so i
 With attempt 3 the loops bench lost the released offset-correction loop's operating point at typ and fast (gmin and source stepping failed, then the transient operating point with a timestep too small at xbias.enlb), where the same nodesets had served the smaller amplifier. The presettle transient now also hands the main amplifier's o1, da, tail and nz to that operating point as nodesets, and the bench then read aux_loop_pm 86.8 and 85.2 deg and f_x 5.66 and 10.06 kHz at typ and fast (`signoff sim signoff/senseamp.toml loops`, commit 8f8ede5).
 
 Attempt 3 leaves the sinks at 24.6 nV/rtHz each at the peak at typ and the pair at 15.3, and puts the buffer's phase margin at fast at 60.6 deg with the wire loads (buffer bench, both ends of the common-mode range), against 61.8 deg before.
+
+## Coupling of the clock lines into the signal path
+
+The model bench reads two figures from the capacitors of fillin_core in its netlist, the drawn core's extraction, before it starts its runs. The coupled charge is the largest |C(line, p) - C(line, n)| times vdd over the twelve clock and selector lines (s1, s2, s1b, s2b and the eight chopper phases) and the seven differential pairs of the signal path (o1, c1, d1, o2, c2, d2 and int). Every one of these lines swings from vss to vdd, because the switch drivers level-shift to vdd. The channel ratio compares the total capacitance of each net of channel 1 that keeps its name in the flat extraction with that of its mirror in channel 2 (a, o, c and d on both sides, the four chopper phases, s and sb), and is printed as the larger total over the smaller, less one, in percent. That figure is the same whichever channel is the heavier, so a mirror image of the drawing reads the same, whereas a band of 0.9 to 1.1 on C1/C2 would allow 11% one way round and 10% the other. Parallel capacitors between two nets are summed, and both figures count the extracted wiring capacitors only, not the dummy loads' cap_cmim devices. A named net that no capacitor reaches, or a capacitor line other than 'name net net value', fails the bench. The bench names the line, pair and nets behind both figures in its output and writes the whole table to coupling.txt in its run folder. Rows coupled_charge (at most 0.5 fC, about 2 uV of chopped offset) and channel_ratio (at most 10%) hold them (design review, finding 29).
+
+Today's drawing misses both rows. `signoff sim signoff/senseamp.toml model --corner typ` on the layout of commit 92cccc0, with the bench of the commit that adds this section (less its checks of a zero swing and of a net with no capacitance, added after the run), read 4.109 fC and 39.88% at typ, the same in the nominal run and its 8 mismatch samples, since all nine read one extraction. The same figures were read from build/extracted/fillin_core.spice of that layout at each corner's vdd, with no simulation (`python3 -m measure.coupling build/extracted/fillin_core.spice --vdd 3.3 --table`, and 3.0 and 3.6):
+
+| Corner | vdd | Coupled charge | Line and pair | Channel ratio | Nets |
+|---|---|---|---|---|---|
+| typ | 3.3 V | 4.109 fC | s1 into o2 (0.066 fF to o2p, 1.311 fF to o2n), and s2 into o1 alike | 39.88% | d1n 2.906 fF, d2n 4.065 fF |
+| slow | 3.0 V | 3.735 fC | the same | 39.88% | the same |
+| fast | 3.6 V | 4.482 fC | the same | 39.88% | the same |
+
+At typ six more line and pair combinations exceed 0.5 fC, all from the output choppers' gate lines, which reach the n side more than the p side: p2xb into c2 (1.146 fC), p1xb into c1 (1.139), p2sb into c2 and p1sb into c1 (0.990 and 0.989), and p2sb into o2 and p1sb into o1 (0.520 and 0.506). Three mirrors exceed 10%: d1n against d2n, s1 against s2 (57.0 and 42.9 fF, 32.7%) and s1b against s2b (14.0 and 18.5 fF, 32.3%). d1p against d2p (9.9%) and a1p against a2p (9.3%) are just within. o1n against o2n reads 0.7%, so a ratio of totals alone would have passed the selector's coupling into the channel outputs. The fix is the core's redraw (the multiplexer mirrored, s1 and s2 run as a pair with a vss line between them and the channel outputs), which is not made yet.
+
+The model run took 8 minutes 11 s of wall time and 1337 s of CPU (user and system, from `/usr/bin/time` around the command), on a machine shared with a CI run, for nine runs side by side (the nominal run and the 8 samples of the rows with samples). Each run's ngspice took 140.5 to 142.4 s for the core and 5.4 to 6.6 s for the blocks. Reading the extraction takes about half a second.
