@@ -30,11 +30,15 @@ cwi ib_int 0 100f
 cwc ib_cor 0 100f
 .ends
 
+* each enable input carries its wire, 45 um of metal2 from the pin; with none the level
+* shifter's coupling into the 2 kohm source stopped the slow ramp at ens
+
 * fast supply ramp, en high
 vddf vddf 0 pwl(0 0 10u 0 11u {vdd})
 vcmf cmf 0 pwl(0 0 10u 0 11u {vcm})
 vlogf vlogf 0 {vlogic}
 renf vlogf enf 2k
+xwf enf 0 cparasitic c=10f
 xbf vddf 0 vlogf enf obf oaf1 oaf2 oif ocf bias
 vmf obf lf 0
 xlf vddf cmf lf oaf1 oaf2 oif ocf bias_loads
@@ -44,6 +48,7 @@ vdds vdds 0 pwl(0 0 10u 0 210u {vdd})
 vcms cms 0 pwl(0 0 10u 0 210u {vcm})
 vlogs vlogs 0 {vlogic}
 rens vlogs ens 2k
+xws ens 0 cparasitic c=10f
 xbs vdds 0 vlogs ens obs oas1 oas2 ois ocs bias
 vms obs ls 0
 xls vdds cms ls oas1 oas2 ois ocs bias_loads
@@ -54,6 +59,7 @@ vcme cme 0 {vcm}
 vloge vloge 0 {vlogic}
 vene ene0 0 pulse(0 {vlogic} 20u 1n 1n 1 2)
 rene ene0 ene 2k
+xwe ene 0 cparasitic c=10f
 xbe vdde 0 vloge ene obe oae1 oae2 oie oce bias
 vme obe le 0
 xle vdde cme le oae1 oae2 oie oce bias_loads

@@ -43,6 +43,8 @@ The tone figures are from `signoff sim signoff/senseamp.toml tone --corner typ` 
 
 The first whole-circuit transients started with `uic`, and the core bench then stopped at 10 ps with a timestep too small at the slow and fast corners. A 2 us supply ramp stopped the amp bench at the slow corner, and a 10 us ramp with the input common mode already up stopped it at typ, both near the node ref. The benches now ramp vdd, vlogic and the input common mode together over 10 us, and raise en at 12 us.
 
+The start-up bench, once its bias fed the blocks' own inputs and the bias and main amplifier carried their wire loads, stopped at slow in the CI run of commit 92cccc0 with a timestep too small at 157 us of its slow supply ramp, at the enable input ens behind its 2 kOhm source (`signoff sim signoff/senseamp.toml startup --corner slow` gave the same). The earlier run at slow, before the wire loads and the larger main amplifier, read 0.236 us. The enable input carried no capacitance of its own, so the level shifter's gate-drain coupling met only the 2 kOhm resistor. Each case's enable net now carries 10 fF of wire (the kit's cparasitic, about 45 um of metal2 from the pin to the bias), and the bench reads t_on_us 0.316, 0.236 and 0.334 us at typ, slow and fast (65, 188 and 66 s of CPU). The planted fault startup_open still reads 330 us at typ with it.
+
 ## Operating point of the loop-gain benches
 
 The buffer bench lost its operating point at the slow corner and then at typ after unrelated changes in the cells, with ngspice reporting trouble at the enable input. The bias's enable level shifter is a latch, and its enabled state is not the only DC solution. The buffer and loops benches now give it a `.nodeset` towards the enabled state, and the bench checks that each bias output carries about 1 uA.
