@@ -44,39 +44,40 @@ The model bench (benches/model.py) takes every parameter from simulations at the
 
 ## Results
 
-The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below is from one run: `bash .ci/run` on a clean clone of commit 453c80d with an empty HOME, which took 44.6 minutes of wall time and 299 minutes of CPU on 8 cores. Both `signoff run signoff/senseamp.toml` and `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS, with every binding row met and all four planted faults caught. Three stretch rows are printed: offset_stretch is met, and tone_dbc and the project's fillin_101 are missed (below). The last column says what the figure comes from: the drawn core's extraction (capacitance only), the schematic, the model (whose parameters come from the extraction), or the RTL. signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figure is an estimate from .noise with the choppers held static, because ngspice has no periodic noise analysis. The buffer and noise benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
+The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below but the bias start-up is from one run: `bash .ci/run` on a clean clone of commit 92cccc0 with an empty HOME, which took 71.1 minutes of wall time and 347 minutes of CPU on 8 cores shared with other work (load average about 20). `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS. `signoff run signoff/senseamp.toml` ended SIGNOFF FAIL, because the start-up bench stopped at slow with a timestep too small at its enable input, and so the planted start-up fault could catch nothing; every other row was met and the two other faults were caught. The start-up figures are from `signoff sim signoff/senseamp.toml startup` at each corner on commit d3365b7, which gives the bench's enable inputs their wire load (Design failures and open limits, Start-up of the transients). Three stretch rows of the specification and two of the project's own are printed: offset_stretch and vn_band_nv are met, and tone_dbc and fillin_101 are missed (below). The last column says what the figure comes from: the drawn core's extraction (capacitance only), the schematic, the model (whose parameters come from the extraction), or the RTL. signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figures are estimates from .noise with the choppers held static, because ngspice has no periodic noise analysis; the band figure counts the auxiliary channel's generators at their density at F_CH. The buffer, noise, band, headroom and start-up benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
 
 | Row | Limit | typ | slow | fast | From |
 |---|---|---|---|---|---|
-| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz, model over 8 seeds (fillin_suppression) | at least 20 dB | 31.98 to 37.20 dB | 31.92 to 40.46 dB | 32.45 to 36.12 dB | model |
-| fill-in gain on the same tone, transistors (function_typ, function_corners) | at least 20 dB | 31.7 dB | 32.2 dB | 32.2 dB | extracted core |
-| 1 kHz tone, selector held / fill-in, transistors | | -46.5 / -78.1 dBc | -44.3 / -76.5 dBc | -48.6 / -80.7 dBc | extracted core |
-| 1 kHz tone, selector held / fill-in, model without mismatch | | -46.6 / -81.5 dBc | -44.6 / -81.3 dBc | -48.7 / -83.3 dBc | model |
-| 1 kHz tone with fill-in over 8 seeds (stretch row tone_dbc) | at most -80 dBc | -83.7 to -79.3 dBc | -84.9 to -77.3 dBc | -84.7 to -81.7 dBc | model, 4 of 24 missed |
-| model less transistors, 5 kHz tone from 105 kHz, selector held (model_agreement) | within 3 dB | -0.35 dB | -0.34 dB | -0.32 dB | model and extracted core |
-| 5 kHz tone at 105 kHz, held, model / transistors | | -55.2 / -54.9 dBc | -55.4 / -55.0 dBc | -55.7 / -55.4 dBc | model and extracted core |
-| fill-in gain at 101 kHz over 8 seeds, fill-in no worse than held (stretch row fillin_101) | at least 0 dB | -11.6 to 12.9 dB | -13.2 to 16.5 dB | -9.5 to 11.0 dB | model, 18 of 24 missed |
-| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -4.64 to -1.21 uV | -5.39 to -1.53 uV | -3.46 to -0.52 uV | extracted core |
-| core's own input-referred offset over 8 seeds (core_offset at typ, core_offset_corners at slow and fast, in the drawn core's sign-off) | within 100 uV | -4.12 to -1.99 uV | -3.45 to -1.21 uV | -4.85 to -2.66 uV | extracted core |
-| unity-gain buffer phase margin (buffer_pm) | at least 55 deg | 64.6 deg | 65.7 deg | 61.8 deg | extracted core |
-| unity-gain frequency (buffer_gbw) | at least 1 MHz | 1.53 MHz | 1.27 MHz | 1.81 MHz | extracted core |
-| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 234 us | 334 us | 154 us | extracted core |
-| supply current (supply_current) | at most 100 uA at typ | 90.7 uA | | | extracted core |
-| power-down current at 105 C (pd_current) | at most 200 nA | 4.8 nA | | | extracted core |
-| output in power-down, out - ref (pd_output) | within 10 mV | 0.15 mV | | | extracted core |
+| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz, model over 8 seeds (fillin_suppression) | at least 20 dB | 31.70 to 36.93 dB | 31.74 to 40.49 dB | 32.16 to 35.85 dB | model |
+| fill-in gain on the same tone, transistors (function_typ, function_corners) | at least 20 dB | 33.3 dB | 34.4 dB | 33.5 dB | extracted core |
+| 1 kHz tone, selector held / fill-in, transistors | | -46.2 / -79.5 dBc | -44.0 / -78.4 dBc | -48.3 / -81.7 dBc | extracted core |
+| 1 kHz tone, selector held / fill-in, model without mismatch | | -46.5 / -81.1 dBc | -44.5 / -81.1 dBc | -48.6 / -82.9 dBc | model |
+| 1 kHz tone with fill-in over 8 seeds (stretch row tone_dbc) | at most -80 dBc | -83.3 to -78.8 dBc | -84.8 to -76.9 dBc | -84.3 to -81.2 dBc | model, 6 of 24 missed |
+| model less transistors, 5 kHz tone from 105 kHz, selector held (model_agreement) | within 3 dB | -0.58 dB | -0.57 dB | -0.51 dB | model and extracted core |
+| 5 kHz tone at 105 kHz, held, model / transistors | | -54.9 / -54.4 dBc | -55.1 / -54.5 dBc | -55.5 / -55.0 dBc | model and extracted core |
+| fill-in gain at 101 kHz over 8 seeds, fill-in no worse than held (stretch row fillin_101) | at least 0 dB | -11.9 to 12.6 dB | -13.5 to 16.3 dB | -9.8 to 10.7 dB | model, 18 of 24 missed |
+| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -3.07 to -0.19 uV | -3.88 to -0.72 uV | -2.19 to 0.26 uV | extracted core |
+| core's own input-referred offset over 8 seeds (core_offset at typ, core_offset_corners at slow and fast, in the drawn core's sign-off) | within 100 uV | -4.12 to -1.99 uV | -3.45 to -1.21 uV | -4.85 to -2.67 uV | extracted core |
+| unity-gain buffer phase margin (buffer_pm; buffer_pm_cm at vcm 0.8 and 1.0 V) | at least 55 deg | 63.4 deg | 64.6 deg | 60.6 deg | extracted core |
+| unity-gain frequency (buffer_gbw; buffer_gbw_cm at vcm 0.8 and 1.0 V) | at least 1 MHz | 1.46 MHz | 1.23 MHz | 1.72 MHz | extracted core |
+| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 214 us | 314 us | 154 us | extracted core |
+| supply current (supply_current) | at most 100 uA at typ | 90.0 uA | | | extracted core |
+| power-down current at 105 C (pd_current) | at most 200 nA | 6.6 nA | | | extracted core |
+| output in power-down, out - ref (pd_output) | within 10 mV | 0.26 mV | | | extracted core |
 | input white noise, estimate (noise) | at most 60 nV/rtHz | 36.8 | 34.4 | 39.1 | extracted core |
-| bias start-up (startup) | at most 50 us | 0.26 us | 0.24 us | 0.31 us | schematic (the bias is not drawn) |
-| least vds - vdsat in the signal path (sat_margin) | at least 100 mV | 149.1 mV | 129.3 mV | 135.9 mV | schematic by design (the bench probes devices) |
+| largest input density from 100 Hz to 50 kHz, loop closed, estimate (stretch row vn_band_nv) | at most 60 nV/rtHz | 50.8 | 51.6 | 49.8 | extracted core |
+| bias start-up (startup) | at most 50 us | 0.32 us | 0.24 us | 0.33 us | schematic (the bias is not drawn), commit d3365b7 |
+| least vds - vdsat in the signal path, worse of vcm 0.8 and 1.0 V (sat_margin) | at least 100 mV | 154.8 mV | 132.5 mV | 124.8 mV | schematic by design (the bench probes devices) |
 | selector break-before-make gap (selector_gap, selector_gap_max) | 5 to 20 ns | 13.2 to 14.7 ns | 12.8 to 14.4 ns | 14.2 to 15.8 ns | extracted core, the model bench's run |
 | selector skew between the channels (selector_skew) | at most 10 ns | 1.25 ns | 2.78 ns | 0.76 ns | extracted core, the model bench's run |
 | handover skew on the shared edge (handover) | at most 0.5 ns | 0.0005 ns | 0.0006 ns | 0.0005 ns | extracted core, the model bench's run |
 | dummy load against the integrator's input (dummy_match) | 0.9 to 1.1 | 0.990 | 0.971 | 0.981 | extracted core, the model bench's run |
-| auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop (aux_cmfb_pm, int_cmfb_pm, int_pm, aux_loop_pm) | at least 45, 45, 55 and 55 deg | 56.5, 86.2, 86.7 and 87.0 deg | 62.3, 99.2, 87.0 and 87.8 deg | 51.3, 73.2, 86.3 and 85.6 deg | the offset-correction loop's copy on the extracted core, the others on the cells; f_x of 5.37, 3.30 and 9.49 kHz |
+| auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop (aux_cmfb_pm, int_cmfb_pm, int_pm, aux_loop_pm) | at least 45, 45, 55 and 55 deg | 56.5, 90.0, 82.8 and 86.8 deg | 62.3, 101.8, 83.1 and 87.6 deg | 51.3, 75.5, 82.5 and 85.2 deg | the offset-correction loop's copy on the extracted core, the others on the cells; f_x of 5.66, 3.44 and 10.06 kHz |
 | sequencer bench and reset test (seq_bench, seq_reset) | 0 | 0 failures, 0 unknown outputs | | | RTL |
 | sequencer setup and hold slack at slow and fast with a 5% derate, worse corner (seq_setup_slack, seq_hold_slack) | at least 0 | 49.17 ns, 0.130 ns | | | routed sequencer (ORFS) |
 | sequencer routing violations (seq_route) | 0 | 0 | | | routed sequencer (ORFS) |
 
-The model bench in the same run, without mismatch, read tau_held of 38.9, 41.8 and 36.6 ns, an input kickback of 0.60, 0.58 and 0.59 ns, a mean loss at the selector edges of 0.65, 0.80 and 0.60 ns, and f_x of 5.37, 3.30 and 9.49 kHz at typ, slow and fast; the model's crossover agrees with the loops bench's to the printed digit. The model's held tones agree with the tone bench's within 0.3 dB, but its fill-in tone reads 2.6 to 4.8 dB below the transistors'. The model holds neither the main path's own product nor the clock's coupling into it, and what makes up the gap has not been run down. The stretch row tone_dbc therefore reads optimistically; on the transistors the fill-in tone is -78.1, -76.5 and -80.7 dBc (Design failures and open limits, The model against the transistors). Over the mismatch seeds the channels' Gm differ by up to 5.7%, because each channel's tail has its own bias chain, and fill-in is then up to 13 dB worse than held for inputs at 2 F_CH + 1 kHz (Design failures and open limits, Gm mismatch between the channels). The whole-circuit tone, agree and amp benches at every corner run in CI on the extracted core. Outside CI, each block's shortest bench was run once at the four crossings of the specification's ranges (slow and hot, fast and hot at 3.0 V, and ss or ff devices with the other passives), and every one met its limits; the table of those runs is in Design failures and open limits, Crossings of the specification's ranges. Open items are in signoff/pending.
+The model bench in the same run, without mismatch, read tau_held of 37.6, 40.7 and 35.4 ns, an input kickback of 0.60, 0.58 and 0.59 ns, a mean loss at the selector edges of 0.65, 0.80 and 0.60 ns, and f_x of 5.66, 3.44 and 10.06 kHz at typ, slow and fast, against 5.66, 3.44 and 10.06 kHz from the loops bench. The model's held tones agree with the tone bench's within 0.5 dB, but its fill-in tone reads 1.2 to 2.7 dB below the transistors'. The model holds neither the main path's own product nor the clock's coupling into it, and what makes up the gap has not been run down. The stretch row tone_dbc therefore reads optimistically; on the transistors the fill-in tone is -79.5, -78.4 and -81.7 dBc (Design failures and open limits, The model against the transistors). Over the mismatch seeds the channels' Gm differ by up to 5.7%, because each channel's tail has its own bias chain, and fill-in is then up to 13.5 dB worse than held for inputs at 2 F_CH + 1 kHz (Design failures and open limits, Gm mismatch between the channels). The whole-circuit tone, agree and amp benches at every corner run in CI on the extracted core. Outside CI, each block's shortest bench was run once at the four crossings of the specification's ranges (slow and hot, fast and hot at 3.0 V, and ss or ff devices with the other passives), and every one met its limits; the table of those runs is in Design failures and open limits, Crossings of the specification's ranges. Open items are in signoff/pending.
 
 ## Layout
 

@@ -127,6 +127,22 @@ The CI run of commit 453c80d, the first with the model, agree and flow benches a
 
 The CI run of commit 2c7dbed, which differs from 453c80d by doc changes and unused imports and tests alone, gave the same figures for every row of both sign-offs and took 3050 s (50.8 minutes) of wall time and 354 minutes of CPU on 8 cores (macro rows 2288 s, faults 265 s), so the same kind of machine varies by about 1.2 times from run to run. Against the plan's budget of about 50 minutes on 8 cores, the run of 453c80d took 44.6 minutes and that of 2c7dbed 50.8; on a machine of the same kind twice as slow it would take about 90 minutes, and four times as slow about 180, past the 120 minutes at which a CI run does not land. The 30-minute aim is out of reach with the model and agree benches (design review, finding 28), and each tone run is 16 minutes of wall time against the plan's 10 for a single run.
 
+The CI run of commit 92cccc0, with the band bench, sat_margin and the buffer rows at both ends of the common-mode range, and the start-up bench loading the bias with its blocks, took 4266 s (71.1 minutes) of wall time and 347 minutes of CPU on 8 cores, with other simulations beside it for most of the run (load average about 20), so it does not measure the budget. The drawn core's sign-off took 631 s for its 24 core_offset runs, and the macro's rows 3254 s. Each run, timed from its command line to the last file of its run folder:
+
+| Bench | Runs | Each run | All runs |
+|---|---|---|---|
+| tone, held and fill-in side by side | 3 of two | 1896 to 1912 s | 95.1 min |
+| model | 27 | 130 to 517 s | 132.8 min |
+| offset | 24 | 147 to 380 s | 81.3 min |
+| agree | 3 | 1150 to 1175 s | 58.0 min |
+| amp | 3 | 374 to 393 s | 19.1 min |
+| loops | 3 | 226 to 300 s | 12.6 min |
+| buffer (both ends of the common-mode range), noise | 12 | 17 to 235 s | 18.0 min |
+| band | 3 | 18 to 141 s | 3.0 min |
+| startup, headroom (both ends), pd, seq_tb, seq_flow | 12 | 85 s or less | 7.6 min |
+
+The start-up bench stopped at slow in that run (Start-up of the transients), so its fault could catch nothing and the run ended SIGNOFF FAIL.
+
 ### Where the time goes
 
 A profile of the offset deck at typ on the extracted core (perf, 25 us of the run) put about 60% of the CPU in the PSP model's evaluation and its maths library calls, and 3% in the matrix solution. The extraction holds 371 PSP devices and 1,110 capacitors against 295 and 28 with the schematic core, since the wide devices are drawn as fingers. The same deck without the extracted capacitors took the same time, so the cost is the devices. One time point takes 2.6 to 3.2 Newton iterations of 3.7 to 4.5 ms each. Every edge of the 200 kHz clock moves one driver of the core, and the drivers' switching and the settling behind it take about 85 time points over 130 ns, so 8 edges a chopping period give about 680 of its 900 points, the step limit most of the rest. The pulse train of the start-up takes 7,200 points in the first 20 us. Tolerances, the step limit and the start-up were tried against these counts this round, each on the bench's own deck from the CI run of 9d12f4a, run outside signoff with the kit's .spiceinit:
