@@ -43,6 +43,8 @@ The tone figures are from `signoff sim signoff/senseamp.toml tone --corner typ` 
 
 The first whole-circuit transients started with `uic`, and the core bench then stopped at 10 ps with a timestep too small at the slow and fast corners. A 2 us supply ramp stopped the amp bench at the slow corner, and a 10 us ramp with the input common mode already up stopped it at typ, both near the node ref. The benches now ramp vdd, vlogic and the input common mode together over 10 us, and raise en at 12 us.
 
+The start-up bench, once its bias fed the blocks' own inputs and the bias and main amplifier carried their wire loads, stopped at slow in the CI run of commit 92cccc0 with a timestep too small at 157 us of its slow supply ramp, at the enable input ens behind its 2 kOhm source (`signoff sim signoff/senseamp.toml startup --corner slow` gave the same). The earlier run at slow, before the wire loads and the larger main amplifier, read 0.236 us. The enable input carried no capacitance of its own, so the level shifter's gate-drain coupling met only the 2 kOhm resistor. Each case's enable net now carries 10 fF of wire (the kit's cparasitic, about 45 um of metal2 from the pin to the bias), and the bench reads t_on_us 0.316, 0.236 and 0.334 us at typ, slow and fast (65, 188 and 66 s of CPU). The planted fault startup_open still reads 330 us at typ with it.
+
 ## Operating point of the loop-gain benches
 
 The buffer bench lost its operating point at the slow corner and then at typ after unrelated changes in the cells, with ngspice reporting trouble at the enable input. The bias's enable level shifter is a latch, and its enabled state is not the only DC solution. The buffer and loops benches now give it a `.nodeset` towards the enabled state, and the bench checks that each bias output carries about 1 uA.
@@ -124,6 +126,22 @@ The CI run of commit 453c80d, the first with the model, agree and flow benches a
 | startup, headroom, pd, seq_tb | | schematic or RTL | 8 | 18 s or less | 0.9 min | |
 
 The CI run of commit 2c7dbed, which differs from 453c80d by doc changes and unused imports and tests alone, gave the same figures for every row of both sign-offs and took 3050 s (50.8 minutes) of wall time and 354 minutes of CPU on 8 cores (macro rows 2288 s, faults 265 s), so the same kind of machine varies by about 1.2 times from run to run. Against the plan's budget of about 50 minutes on 8 cores, the run of 453c80d took 44.6 minutes and that of 2c7dbed 50.8; on a machine of the same kind twice as slow it would take about 90 minutes, and four times as slow about 180, past the 120 minutes at which a CI run does not land. The 30-minute aim is out of reach with the model and agree benches (design review, finding 28), and each tone run is 16 minutes of wall time against the plan's 10 for a single run.
+
+The CI run of commit 92cccc0, with the band bench, sat_margin and the buffer rows at both ends of the common-mode range, and the start-up bench loading the bias with its blocks, took 4266 s (71.1 minutes) of wall time and 347 minutes of CPU on 8 cores, with other simulations beside it for most of the run (load average about 20), so it does not measure the budget. The drawn core's sign-off took 631 s for its 24 core_offset runs, and the macro's rows 3254 s. Each run, timed from its command line to the last file of its run folder:
+
+| Bench | Runs | Each run | All runs |
+|---|---|---|---|
+| tone, held and fill-in side by side | 3 of two | 1896 to 1912 s | 95.1 min |
+| model | 27 | 130 to 517 s | 132.8 min |
+| offset | 24 | 147 to 380 s | 81.3 min |
+| agree | 3 | 1150 to 1175 s | 58.0 min |
+| amp | 3 | 374 to 393 s | 19.1 min |
+| loops | 3 | 226 to 300 s | 12.6 min |
+| buffer (both ends of the common-mode range), noise | 12 | 17 to 235 s | 18.0 min |
+| band | 3 | 18 to 141 s | 3.0 min |
+| startup, headroom (both ends), pd, seq_tb, seq_flow | 12 | 85 s or less | 7.6 min |
+
+The start-up bench stopped at slow in that run (Start-up of the transients), so its fault could catch nothing and the run ended SIGNOFF FAIL.
 
 The drawn core's own sign-off on the redrawn core (`signoff run signoff/fillin_core.toml`, commit 03ceabf) passed in 1011 s of wall time and 3442 s of CPU (user, from `/usr/bin/time`), with the machine's load average near 20 from a CI run and two other work trees beside it:
 
