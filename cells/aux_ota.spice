@@ -12,7 +12,7 @@ xmbr vr pt vdd vdd sg13_hv_pmos w=1u l=4u ; half of xmpt, 0.53 ua into xmr1 and 
 xmr1 vr vr vr1 vss sg13_hv_nmos w=4u l=1u ; gm/id 21.3 at 0.13 ua/um, l=1u, nmos table
 xmr2 vr1 vr1 vss vss sg13_hv_nmos w=4u l=1u ; as xmr1, the stack sets vr to 1.39 v
 
-* input pair, 2.5 uA each
+* input pair, 2.4 uA each
 xmt tail tg vdd vdd sg13_hv_pmos w=12u l=8u ; 2.4x aux_tail's diode, 4.8 ua, gm/id 4.0, 96 um2 holds the two channels' tails 0.27% apart at one sigma
 xm1 foldn inp tail vdd sg13_hv_pmos w=40u l=0.5u ; gm/id 22.6, gm 55 us, 34 ff cgg, short and wide for low noise at the gate area of 20u/1u
 xm2 foldp inn tail vdd sg13_hv_pmos w=40u l=0.5u ; matches xm1

@@ -371,6 +371,89 @@ At typ and fast the tail at 0.3 ms was 1.7 and 2.0 uV. The deck with steps of at
 
 Over the 8 mismatch samples the model reads the channels' Gm mismatch as -4.4 to 4.1% at typ, -5.7 to 5.0% at slow and -3.3 to 3.2% at fast, and the fill-in gain at 2 F_CH + 1 kHz (101 kHz) as -11.6, -13.2 and -9.5 dB at worst (`make model`, commit 92bfd95). Fill-in is then worse than held there, as the design review's finding 31 found on the transistors (fill-in 11 dB worse with two samples at typ), and the project's stretch row fillin_101 misses at 18 of its 24 samples. Each channel's tail comes from its own bias chain. The fix, both tails mirrored from one reference branch through a pair of large devices drawn common-centroid, belongs to the core's redraw and is not made yet.
 
+## One tail mirror for both channels
+
+Both channels' tail devices xmt (12u/8u, 4.8 uA) now mirror one reference branch, the cell aux_tail, through the shared gate line tg. Its PMOS diode xmd (5u/8u, 2 uA) takes one NMOS copy of each channel's 1 uA diode, so the branch maps onto itself under the mirror between the channels, and the ratio of the two tails depends on the two xmt alone. Each channel's own chain (xmb, xmbt, xmpt) still biases its folding cascodes and its common-mode loop. At 0.4 uA/um both xmt run at gm/ID 4.0 with a vdsat of 0.33 V (typ, an operating point of the devices alone outside signoff). The kit's mismatch for the hv PMOS then gives the ratio of the tails, and with it the channels' Gm mismatch, at one sigma:
+
+| Term in the kit's model | Per device | Ratio of the two tails |
+|---|---|---|
+| delvto, 4.5 mV um over the root of 96 um2, times gm/ID 4.0 | 0.46 mV, 0.18% | 0.26% |
+| factuo, 0.4% um over the root of 96 um2 | 0.041% | 0.058% |
+| width and length, 3 nm each on 12 um and 8 um | 0.025% and 0.038% | 0.035% and 0.053% |
+| all four | | 0.27% |
+
+The threshold term falls with the tail's length at a given current, not with its width, so the length of 8 um sets it and the width sets vdsat. The tail keeps at least 684 mV over vdsat (slow, vcm 1.0 V), and the least margin of the signal path is unchanged. The nominal Gm is 1.4% lower than before at typ (53.88 against 54.62 uS), 0.7% at slow and 1.9% at fast, since 2.4 times the diode's 2 uA gives 4.81 uA against 4.89 uA from the former 5:1 mirror.
+
+### The shared gate line
+
+tg carries each channel's tail kick at its chopping edges into the other channel while that one is selected. It is decoupled to vdd by xmc, a 20u/20u hv PMOS used as a gate capacitor (1.7 pF), in place of a cap_cmim: at the diode's 1.14 V it is in inversion at about three times the MIM density, and it sits in the mirror's own well. With the gates of xmd and both xmt, tg carries 2.5 pF, and the diode's 8.0 uS sets a time constant of 0.31 us.
+
+At a chopping edge of channel 2 its input chopper moves the tail node by 63 mV at peak. xmt's gate-drain capacitance of 2.2 fF, mostly overlap, puts 0.14 fC onto tg, which moves it by 2.2 fF x 63 mV / 2.5 pF = 56 uV and channel 1's tail by gm/ID x 56 uV = 0.022% at peak. xmt's gate-source capacitance ends on vdd, which does not move, so it loads the line and adds no charge. The tail node returns within 20 ns and the charge flows back through the same capacitance, so the dip on tg is followed by a rise of 1.5 uV that decays with the line's 0.31 us. Each of the two parts alone is about 0.5 uV us, an equivalent width of 0.002 ns in the other channel, and together they leave 0.005 uV us or less over the model's reading window (up to 2.4 us after the edge), about 0.00002 ns. The model's width for the selected channel disturbed at the other's chopping edges is 0.17 ns on the extracted core and 0.008 ns on the schematic (typ, no mismatch). xmc does not change that integral. It holds the peak to a third of what the gates alone would allow, and it keeps tg stiff against coupling from the lines that the layout runs past it. The 63 mV, the 56 uV on tg and the integral come from a nominal run of the model's core deck at typ on the schematic (40 us, with tg and both tail currents recorded, 34 s of CPU), in which the hand estimate of the peak came within 1% of the simulated one.
+
+### Before and after
+
+Each figure is from `signoff sim` of the model bench on the schematic core with the row fillin_101's 8 mismatch samples, through a scratch configuration (build/scratch/senseamp_schematic.toml, not committed) whose model bench runs without `--drawn fillin_core` and lists aux_tail among its cells, with `--schematic --samples 8 -j 1`. Before is the cells of commit 92cccc0, after is those of branch wt-tail at commits f77cd19 to 1d65da7, which differ in comments only. The samples use the same seeds but not the same draws of the tails, because the netlists differ. At typ:
+
+| Sample | Gm mismatch, before | Gm mismatch, after | fillin_gain_101_db, before | fillin_gain_101_db, after | Fill-in 101 kHz tone, before / after |
+|---|---|---|---|---|---|
+| 1 | 2.65% | -0.09% | -9.7 dB | 19.6 dB | -46.2 / -75.3 dBc |
+| 2 | 0.52% | -0.16% | 5.0 dB | 15.1 dB | -60.2 / -70.2 dBc |
+| 3 | -0.36% | 0.10% | 8.3 dB | 18.9 dB | -63.2 / -74.0 dBc |
+| 4 | 3.22% | -0.17% | -11.0 dB | 14.5 dB | -44.1 / -69.8 dBc |
+| 5 | 0.50% | 0.37% | 5.1 dB | 8.1 dB | -60.2 / -62.9 dBc |
+| 6 | 0.44% | 0.08% | 6.1 dB | 21.3 dB | -61.7 / -76.9 dBc |
+| 7 | -5.05% | -0.22% | -14.8 dB | 12.8 dB | -40.1 / -67.5 dBc |
+| 8 | -0.44% | 0.31% | 6.7 dB | 9.3 dB | -61.4 / -64.2 dBc |
+
+The same runs at every corner, over the 8 samples unless named:
+
+| Corner | Figure | Before | After |
+|---|---|---|---|
+| typ | Gm mismatch, 8 samples | -5.05 to 3.22% (rms 2.34%) | -0.22 to 0.37% (rms 0.21%) |
+| typ | fillin_101 met | 5 of 8 | 8 of 8 |
+| typ | fillin_gain_101_db, least / median | -14.8 / 5.1 dB | 8.1 / 14.8 dB |
+| typ | held 101 kHz tone | -55.8 to -54.7 dBc | -55.8 to -54.6 dBc |
+| typ | fill-in 101 kHz tone | -63.2 to -40.1 dBc | -76.9 to -62.9 dBc |
+| typ | fillin_gain_db (199 kHz) | 25.34 to 28.18 dB | 26.70 to 28.41 dB |
+| typ | cross_ns, samples / nominal | -0.048 to 0.070 / 0.0080 ns | -0.004 to 0.032 / 0.0107 ns |
+| typ | Gm of a channel, nominal | 54.62 uS | 53.88 uS |
+| typ | CPU of the command, 9 runs | 853 s | 875 s |
+| slow | Gm mismatch, 8 samples | -6.53 to 3.83% (rms 2.91%) | -0.31 to 0.39% (rms 0.25%) |
+| slow | fillin_101 met | 5 of 8 | 8 of 8 |
+| slow | fillin_gain_101_db, least / median | -16.4 / 4.9 dB | 8.0 / 12.6 dB |
+| slow | held 101 kHz tone | -54.1 to -52.7 dBc | -54.1 to -52.6 dBc |
+| slow | fill-in 101 kHz tone | -63.2 to -36.5 dBc | -76.0 to -61.0 dBc |
+| slow | fillin_gain_db (199 kHz) | 25.90 to 28.89 dB | 27.02 to 29.01 dB |
+| slow | cross_ns, samples / nominal | -0.017 to 0.106 / 0.0258 ns | 0.015 to 0.067 / 0.0280 ns |
+| slow | Gm of a channel, nominal | 48.41 uS | 48.09 uS |
+| slow | CPU of the command, 9 runs | 881 s | 904 s |
+| fast | Gm mismatch, 8 samples | -3.82 to 2.59% (rms 1.85%) | -0.14 to 0.37% (rms 0.19%) |
+| fast | fillin_101 met | 5 of 8 | 8 of 8 |
+| fast | fillin_gain_101_db, least / median | -13.0 / 4.4 dB | 7.4 / 16.5 dB |
+| fast | held 101 kHz tone | -57.7 to -56.9 dBc | -57.7 to -56.8 dBc |
+| fast | fill-in 101 kHz tone | -64.4 to -44.0 dBc | -77.6 to -64.5 dBc |
+| fast | fillin_gain_db (199 kHz) | 25.87 to 29.05 dB | 27.50 to 28.96 dB |
+| fast | cross_ns, samples / nominal | 0.007 to 0.100 / 0.0488 ns | 0.041 to 0.063 / 0.0492 ns |
+| fast | Gm of a channel, nominal | 61.15 uS | 59.98 uS |
+| fast | CPU of the command, 9 runs | 843 s | 891 s |
+
+Fill-in is no worse than held at 2 F_CH + 1 kHz in every sample at every corner after the change, at 7.4 dB or more, where before it was up to 16.4 dB worse. The residual Gm mismatch of 0.19 to 0.25% rms over the samples is near the 0.27% estimated from the tails alone. The selected channel's width at the other's chopping edges and the fill-in gain at 199 kHz moved by no more than their spread over the samples. These runs are on the schematic core, and the extracted core's figures wait for the redrawn layout, with the two xmt drawn common-centroid beside xmd and xmc.
+
+The operating-point benches on the same cells (`signoff sim signoff/senseamp.toml BENCH --corner C --schematic -j 1`, before from a copy of commit 92cccc0, after on branch wt-tail at commits f77cd19 to 1d65da7):
+
+| Bench | Corner | Before | After | CPU, before / after |
+|---|---|---|---|---|
+| headroom, least sat_margin of vcm 0.8 and 1.0 V | typ | 154.78 mV (xmain.xm4) | 154.78 mV (xmain.xm4) | 57 / 57 s |
+| headroom | slow | 132.53 mV (xmain.xm4) | 132.53 mV (xmain.xm4) | 18 / 12 s |
+| headroom | fast | 124.76 mV (xmain.xm6) | 124.77 mV (xmain.xm6) | 61 / 52 s |
+| headroom, xmt's margin, least of vcm 0.8 and 1.0 V | typ / slow / fast | 984 / 732 / 1235 mV | 922 / 684 / 1153 mV | |
+| headroom, aux_tail's least margin (xmd) | typ / slow / fast | | 816 / 895 / 731 mV | |
+| loops | typ | no operating point (transient operating point, timestep too small) | aux_loop_pm 86.87 deg, f_x 5.51 kHz, aux_cmfb_pm 57.06 deg, int_cmfb_pm 89.71 deg, int_pm 82.79 deg | 257 / 140 s |
+| startup | typ | not run | t_on 0.316 us, every bias output 1.001 uA | 84 s (after) |
+
+The loops bench on the schematic of commit 92cccc0 lost the released loop's operating point at typ (gmin and source stepping, then the transient operating point with a timestep too small), while the same deck found it on the new cells. The bench's nodesets were set on the drawn core, and why the schematic of the old cells failed was not run down. The bench was not run at slow or fast.
+
+
 ## The main path's noise above f_x
 
 Above f_x the offset-correction loop no longer corrects the main amplifier, so its own noise, flicker included, is the macro's input noise up to its flicker corner. The band bench (`signoff sim signoff/senseamp.toml band`, a .noise of the whole amplifier at its gain of 10 with the loop closed and the choppers static, the auxiliary channel's generators taken at their density at F_CH) read the largest input-referred density from 100 Hz to 50 kHz as 74.8, 80.0 and 67.8 nV/rtHz at typ, slow and fast on the extracted core, peaking near f_x, with the main amplifier of commit 0dd6bd1 and this round's other cells. With its choppers static the auxiliary chain itself reads 546 to 666 nV/rtHz at 100 Hz, which the chopped circuit moves to F_CH. The per-device densities put the folding sinks xm3 and xm4 on top (44 nV/rtHz each at 3.2 kHz at slow), then the input pair (29 each), with the sinks' flicker corner above 40 kHz. o1 and the folding nodes leave the sinks no room for a lower gm/ID (design review, finding 27), so the fix is gate area at the same density. Each attempt was run first on the band deck's circuit alone, outside signoff with the kit's .spiceinit and the schematic core (the study deck), then on the band and headroom benches:
