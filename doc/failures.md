@@ -388,7 +388,7 @@ The threshold term falls with the tail's length at a given current, not with its
 
 tg carries each channel's tail kick at its chopping edges into the other channel while that one is selected. It is decoupled to vdd by xmc, a 20u/20u hv PMOS used as a gate capacitor (1.7 pF), in place of a cap_cmim: at the diode's 1.14 V it is in inversion at about three times the MIM density, and it sits in the mirror's own well. With the gates of xmd and both xmt, tg carries 2.5 pF, and the diode's 8.0 uS sets a time constant of 0.31 us.
 
-At a chopping edge of channel 2 its input chopper moves the tail node by 63 mV at peak. xmt's gate-drain capacitance of 2.2 fF, mostly overlap, puts 0.14 fC onto tg, which moves it by 2.2 fF x 63 mV / 2.5 pF = 56 uV and channel 1's tail by gm/ID x 56 uV = 0.022% at peak. xmt's gate-source capacitance ends on vdd, which does not move, so it loads the line and adds no charge. The tail node returns within 20 ns and the charge flows back through the same capacitance, so the dip on tg is followed by a rise of 1.5 uV that decays with the line's 0.31 us. Each of the two parts alone is about 0.5 uV us, an equivalent width of 0.002 ns in the other channel, and together they leave 0.005 uV us or less over the model's reading window (up to 2.4 us after the edge), about 0.00002 ns. The model's width for the selected channel disturbed at the other's chopping edges is 0.17 ns on the extracted core and 0.008 ns on the schematic (typ, no mismatch). xmc does not change that integral. It holds the peak to a third of what the gates alone would allow, and it keeps tg stiff against coupling from the lines that the layout runs past it. The 63 mV, the 56 uV on tg and the integral come from a nominal run of the model's core deck at typ on the schematic (40 us, with tg and both tail currents recorded, 34 s of CPU), in which the hand estimate of the peak came within 1% of the simulated one.
+At a chopping edge of channel 2 its input chopper moves the tail node by 63 mV at peak. xmt's gate-drain capacitance of 2.2 fF, mostly overlap, puts 0.14 fC onto tg, which moves it by 2.2 fF x 63 mV / 2.5 pF = 56 uV and channel 1's tail by gm/ID x 56 uV = 0.022% at peak. xmt's gate-source capacitance ends on vdd, which does not move, so it loads the line and adds no charge. The tail node returns within 20 ns and the charge flows back through the same capacitance, so the dip on tg is followed by a rise of 1.5 uV that decays with the line's 0.31 us. Each of the two parts alone is about 0.5 uV us, an equivalent width of 0.002 ns in the other channel, and together they leave 0.005 uV us or less over the model's reading window (up to 2.4 us after the edge), about 0.00002 ns. The model's width for the selected channel disturbed at the other's chopping edges is 0.17 ns on the extracted core and 0.008 ns on the schematic (typ, no mismatch). xmc does not change that integral, and it holds the peak to a third of what the gates alone would allow. Note that it does not help against a step coupled onto tg from another line either. Such a step settles within the model's window and costs both channels a width of its charge over the diode's 2 uA, independent of the line's capacitance, for example 0.17 ns for 0.1 fF to a 3.3 V clock or selector line. tg must therefore be routed shielded and away from those lines. The 63 mV, the 56 uV on tg and the integral come from a nominal run of the model's core deck at typ on the schematic (40 us, with tg and both tail currents recorded, 34 s of CPU), in which the hand estimate of the peak came within 1% of the simulated one.
 
 ### Before and after
 
