@@ -144,7 +144,7 @@ The first landing was reviewed against its own results, and the plan's layout, m
 Fourth review
 -------------
 
-The drawn core was reviewed against its netlists, its extraction and its runs, and the plan's changes that followed were reviewed once more. Findings 15, 17 to 19, 26 and 27 changed the main amplifier, the cells' wire loads and the benches, and are done. Findings 20 to 23 and 29 call for the core's redraw, which is planned work and not yet done; their rows say so, and their covers do not exist yet. Finding 31 has a model half, which is done, and a circuit half, which is planned with the core's redraw.
+The drawn core was reviewed against its netlists, its extraction and its runs, and the plan's changes that followed were reviewed once more. Findings 15, 17 to 19, 26 and 27 changed the main amplifier, the cells' wire loads and the benches, and are done. Findings 20 to 23, 29 and the circuit half of 31 redrew the core from its schematic, mirrored about the axis between the channels, with one tail mirror for both channels, and are done.
 
 .. list-table::
    :header-rows: 1
@@ -176,20 +176,20 @@ The drawn core was reviewed against its netlists, its extraction and its runs, a
      - The offset bench's tests with a clean and a ringing record (``tests/test_benches.py``), and row startup with the fault startup_open.
    * - 20. Only the input pairs of the core are common-centroid, and intp and intn see unequal coupling.
      - moderate
-     - Planned with the core's redraw: the multiplexer, the integrator tracks and the dummy loads mirrored, the tail and bias mirrors interleaved.
-     - Not yet.
+     - Everything that carries the fill-in signal is mirrored about the axis between the channels: channel 2's multiplexer switches, dummy loads and centres are the mirror images of channel 1's, and the tail, bias and reference mirrors of both channels are interleaved over two rows as the input pairs are. intp and intn each map onto themselves under the mirror.
+     - The project's rows coupled_charge and channel_ratio in the model bench, on the extraction that signoff hands it. At typ they read 4.11 fC and 39.9% on the drawing before and 0.24 fC and 1.8% after (design failure notes, Coupling of the clock lines into the signal path), with tests on records of known imbalance (``tests/test_coupling.py``).
    * - 21. The selector lines are unequal and s2 runs beside channel 1's output.
      - moderate
-     - Planned with the core's redraw.
-     - Not yet.
+     - The selector's driver sits on the axis, s1 and s2 are mirror spines of equal length, a vss track runs between them and the signal tracks in the multiplexer's channel, and clock and selector nets keep 5 um from the signal nets on Metal3.
+     - Row coupled_charge (s2 into o1 read 1.311 against 0.066 fF before, and 0 after) and row selector_skew.
    * - 22. A dummy centre capacitor sits over one device of a matched pair.
      - minor
-     - Planned with the core's redraw.
-     - Not yet.
+     - The dummy centres' capacitors sit at the two sides above the folding sinks, over Metal3 wiring only, and the layout script stops if a capacitor would cover a device.
+     - The script's check, and the layout picture.
    * - 23. The layout script repeats the schematic's sizes and holds hand-tuned coordinates.
      - serious for upkeep
-     - Planned with the core's redraw: sizes and nets read from ``cells/``, only placement and fingers in the script.
-     - Not yet.
+     - ``layout/fillin_core.py`` reads each device's w, l and nets from ``cells/``, and holds only the finger counts, the devices split into units, the order of each row and the classes of nets. Dummies copy their neighbours, rows are placed from their widths, and spines and tracks are computed from the pins. The crossed-multiplexer fault is planted in the script's pin map.
+     - LVS, the fault layout_mux_crossed, and ``tests/test_layout.py``, which compares the drawn devices' w, l, nets and fingers with the cells and fails on a wrong finger count or a missing device. A multiplexer switch at two fingers built and passed DRC and LVS with no coordinate typed (design failure notes, The core redrawn from its schematic).
    * - 24. Two builds of the layout at once fail, because the kit's PCell library writes a fixed file in the temporary folder.
      - moderate
      - Each PCell generation runs with a private temporary folder under ``build/``, and the layout script takes its output folder as an option.
@@ -212,13 +212,13 @@ The drawn core was reviewed against its netlists, its extraction and its runs, a
      - The model bench's crossover against the loops bench's, and its record at ten times tighter tolerance, in the design failure notes. CI's time there too, and the ci_budget row of ``signoff/pending``.
    * - 29. Paired-net ratios cannot see the coupling of a clock line into one side of a pair.
      - moderate
-     - Planned with the core's redraw: the largest charge difference of every clock and selector line into each differential pair of the signal path, held under 0.5 fC.
-     - Not yet.
+     - The model bench reads the extraction and prints the largest |C(line, p) - C(line, n)| times vdd over the twelve clock and selector lines and the seven differential pairs of the signal path, and the worst difference of a net's total between the channels.
+     - The project's rows coupled_charge (at most 0.5 fC) and channel_ratio (at most 10%), with tests on a record of finding 29's case (4.1 fC) and one with c1p 20% over c2p.
    * - 30. A model fault in ``cells/fillin_core.spice`` moves nothing that the model bench simulates, because the drawn core is built from the layout script's own tables.
      - moderate
      - The model's planted fault narrows the integrator's input pair to a quarter of its width, a cell that the model bench simulates as a schematic, so the dummy loads no longer match the integrator's input.
      - The fault integrator_pair_narrow, aimed at row dummy_match.
    * - 31. The channels' Gm mismatch folds inputs near 2 F_CH at first order, so fill-in is worse than held at 2 F_CH + 1 kHz.
      - serious
-     - The model takes each channel's Gm in each chopper state and both window lengths from the core and prints the Gm mismatch and the fill-in gain at 101 kHz. The circuit half, both tails mirrored from one common-centroid pair, is planned with the core's redraw.
-     - The model's test of e/pi at 2 F_CH + 1 kHz, and the project's stretch row fillin_101 (fill-in no worse than held, 8 samples at each corner).
+     - The model takes each channel's Gm in each chopper state and both window lengths from the core and prints the Gm mismatch and the fill-in gain at 101 kHz. Both channels' tails xmt (12u/8u) mirror one reference branch, the cell aux_tail, through a shared gate line decoupled to vdd by a 1.7 pF gate capacitor, and are drawn interleaved with the reference diode, so their ratio depends on the two xmt alone (0.27% at one sigma from the kit's mismatch).
+     - The model's test of e/pi at 2 F_CH + 1 kHz, and the project's stretch row fillin_101 (fill-in no worse than held, 8 samples at each corner). On the extraction at typ the Gm mismatch over the samples went from -4.4 to 4.1% to -0.20 to 0.52%, and fillin_101 from -11.9 to 12.6 dB to 7.8 to 28.7 dB (design failure notes, One tail mirror for both channels).

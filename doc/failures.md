@@ -179,6 +179,7 @@ Node ref is held by the bench's 100 ohm reference and returns the gain network. 
 
 These were found on the way and are not limits of the specification. They stay open for the polishing of the blocks.
 
+- On the redrawn core channel 2's windows start with about 0.8 ns less selector-step loss than channel 1's, which takes about 6 dB off the fill-in gain at 199 kHz (Fill-in gain on the redrawn core).
 - The auxiliary input pair (40u/0.5u a side) carries about 34 fF of gate capacitance a pin, against the 15 fF that the kickback share of the stretch budget allows (see the fill-in residual below).
 - One auxiliary channel's white noise at typ is about 34 nV/rtHz against 32 in the noise budget.
 - The chopper cell is four NMOS switches with no dummies, used at the inputs and at the outputs. The plan has transmission gates at the outputs and dummies on every switch. At the outputs' 1.4 V common mode the switch is 2.7 kOhm, against the channel's high output impedance.
@@ -399,7 +400,7 @@ At typ and fast the tail at 0.3 ms was 1.7 and 2.0 uV. The deck with steps of at
 
 ## Gm mismatch between the channels
 
-Over the 8 mismatch samples the model reads the channels' Gm mismatch as -4.4 to 4.1% at typ, -5.7 to 5.0% at slow and -3.3 to 3.2% at fast, and the fill-in gain at 2 F_CH + 1 kHz (101 kHz) as -11.6, -13.2 and -9.5 dB at worst (`make model`, commit 92bfd95). Fill-in is then worse than held there, as the design review's finding 31 found on the transistors (fill-in 11 dB worse with two samples at typ), and the project's stretch row fillin_101 misses at 18 of its 24 samples. Each channel's tail comes from its own bias chain. The fix, both tails mirrored from one reference branch through a pair of large devices drawn common-centroid, belongs to the core's redraw and is not made yet.
+Over the 8 mismatch samples the model reads the channels' Gm mismatch as -4.4 to 4.1% at typ, -5.7 to 5.0% at slow and -3.3 to 3.2% at fast, and the fill-in gain at 2 F_CH + 1 kHz (101 kHz) as -11.6, -13.2 and -9.5 dB at worst (`make model`, commit 92bfd95). Fill-in is then worse than held there, as the design review's finding 31 found on the transistors (fill-in 11 dB worse with two samples at typ), and the project's stretch row fillin_101 misses at 18 of its 24 samples. Each channel's tail comes from its own bias chain. The fix, both tails mirrored from one reference branch through a pair of large devices drawn common-centroid, is made with the core's redraw (One tail mirror for both channels, below).
 
 ## One tail mirror for both channels
 
@@ -418,7 +419,7 @@ The threshold term falls with the tail's length at a given current, not with its
 
 tg carries each channel's tail kick at its chopping edges into the other channel while that one is selected. It is decoupled to vdd by xmc, a 20u/20u hv PMOS used as a gate capacitor (1.7 pF), in place of a cap_cmim: at the diode's 1.14 V it is in inversion at about three times the MIM density, and it sits in the mirror's own well. With the gates of xmd and both xmt, tg carries 2.5 pF, and the diode's 8.0 uS sets a time constant of 0.31 us.
 
-At a chopping edge of channel 2 its input chopper moves the tail node by 63 mV at peak. xmt's gate-drain capacitance of 2.2 fF, mostly overlap, puts 0.14 fC onto tg, which moves it by 2.2 fF x 63 mV / 2.5 pF = 56 uV and channel 1's tail by gm/ID x 56 uV = 0.022% at peak. xmt's gate-source capacitance ends on vdd, which does not move, so it loads the line and adds no charge. The tail node returns within 20 ns and the charge flows back through the same capacitance, so the dip on tg is followed by a rise of 1.5 uV that decays with the line's 0.31 us. Each of the two parts alone is about 0.5 uV us, an equivalent width of 0.002 ns in the other channel, and together they leave 0.005 uV us or less over the model's reading window (up to 2.4 us after the edge), about 0.00002 ns. The model's width for the selected channel disturbed at the other's chopping edges is 0.17 ns on the extracted core and 0.008 ns on the schematic (typ, no mismatch). xmc does not change that integral, and it holds the peak to a third of what the gates alone would allow. Note that it does not help against a step coupled onto tg from another line either. Such a step settles within the model's window and costs both channels a width of its charge over the diode's 2 uA, independent of the line's capacitance, for example 0.17 ns for 0.1 fF to a 3.3 V clock or selector line. tg must therefore be routed shielded and away from those lines. The 63 mV, the 56 uV on tg and the integral come from a nominal run of the model's core deck at typ on the schematic (40 us, with tg and both tail currents recorded, 34 s of CPU), in which the hand estimate of the peak came within 1% of the simulated one.
+At a chopping edge of channel 2 its input chopper moves the tail node by 63 mV at peak. xmt's gate-drain capacitance of 2.2 fF, mostly overlap, puts 0.14 fC onto tg, which moves it by 2.2 fF x 63 mV / 2.5 pF = 56 uV and channel 1's tail by gm/ID x 56 uV = 0.022% at peak. xmt's gate-source capacitance ends on vdd, which does not move, so it loads the line and adds no charge. The tail node returns within 20 ns and the charge flows back through the same capacitance, so the dip on tg is followed by a rise of 1.5 uV that decays with the line's 0.31 us. Each of the two parts alone is about 0.5 uV us, an equivalent width of 0.002 ns in the other channel, and together they leave 0.005 uV us or less over the model's reading window (up to 2.4 us after the edge), about 0.00002 ns. The model's width for the selected channel disturbed at the other's chopping edges (cross_ns) read 0.40 ns on the extracted core in the CI run of 92cccc0, 0.17 ns in the design review's reading of an earlier drawing, and 0.008 ns on the schematic (typ, no mismatch). xmc does not change that integral, and it holds the peak to a third of what the gates alone would allow. Note that it does not help against a step coupled onto tg from another line either. Such a step settles within the model's window and costs both channels a width of its charge over the diode's 2 uA, independent of the line's capacitance, for example 0.17 ns for 0.1 fF to a 3.3 V clock or selector line. tg must therefore be routed shielded and away from those lines. The 63 mV, the 56 uV on tg and the integral come from a nominal run of the model's core deck at typ on the schematic (40 us, with tg and both tail currents recorded, 34 s of CPU), in which the hand estimate of the peak came within 1% of the simulated one.
 
 ### Before and after
 
@@ -467,7 +468,17 @@ The same runs at every corner, over the 8 samples unless named:
 | fast | Gm of a channel, nominal | 61.15 uS | 59.98 uS |
 | fast | CPU of the command, 9 runs | 843 s | 891 s |
 
-Fill-in is no worse than held at 2 F_CH + 1 kHz in every sample at every corner after the change, at 7.4 dB or more, where before it was up to 16.4 dB worse. The residual Gm mismatch of 0.19 to 0.25% rms over the samples is near the 0.27% estimated from the tails alone. The selected channel's width at the other's chopping edges and the fill-in gain at 199 kHz moved by no more than their spread over the samples. These runs are on the schematic core, and the extracted core's figures wait for the redrawn layout, with the two xmt drawn common-centroid beside xmd and xmc.
+Fill-in is no worse than held at 2 F_CH + 1 kHz in every sample at every corner after the change, at 7.4 dB or more, where before it was up to 16.4 dB worse. The residual Gm mismatch of 0.19 to 0.25% rms over the samples is near the 0.27% estimated from the tails alone. The selected channel's width at the other's chopping edges and the fill-in gain at 199 kHz moved by no more than their spread over the samples. These runs are on the schematic core. On the redrawn core's extraction, with the two xmt interleaved beside xmd and xmc, `signoff sim signoff/senseamp.toml model --corner typ` at commit a339a01 (1608 s of CPU for its 9 runs, three at a time beside a CI run) read:
+
+| Figure at typ | Drawing before (CI run of 92cccc0) | Redrawn core |
+|---|---|---|
+| Gm mismatch, 8 samples | -4.40 to 4.09% | -0.20 to 0.52% |
+| fillin_gain_101_db, 8 samples | -11.9 to 12.6 dB, 6 missed | 7.8 to 28.7 dB, none missed |
+| fill-in 101 kHz tone, nominal | -118.0 dBc | -86.0 dBc |
+| cross_ns, nominal / 8 samples | 0.398 / 0.371 to 0.467 ns | 0.354 / 0.324 to 0.416 ns |
+| Gm of a channel, nominal | 55.29 uS | 54.52 uS |
+
+The extracted tg couples 0.054 fF to each of p1xb and p2xb, which by the estimate above costs about 0.09 ns of width in each channel; its largest coupling to a switching line.
 
 The operating-point benches on the same cells (`signoff sim signoff/senseamp.toml BENCH --corner C --schematic -j 1`, before from a copy of commit 92cccc0, after on branch wt-tail at commits f77cd19 to 1d65da7):
 
@@ -524,6 +535,23 @@ The dummy centres' capacitors first sat in a row of their own at the bottom. The
 
 The cells give no finger count (ng) for any device of the core, so the layout test compares the drawn fingers with the script's own record there, and with the cell's ng where one is given. The cell grew from 19,113 to 26,704 um2, from the second rows of the interleaved devices and the blank tracks.
 
+### Fill-in gain on the redrawn core
+
+The redrawn core's fill-in gain at 199 kHz is lower than the drawing's before it, and close to the schematic core's. At typ the tone bench read 28.49 dB on transistors (held -45.5, fill-in -74.0 dBc; `signoff sim signoff/senseamp.toml tone --corner typ`, commit a339a01, 1644 s of CPU for both runs) against 33.29 dB in the CI run of 3a59dfd, and the model bench 25.8 to 28.3 dB over the 8 samples and 28.0 dB without mismatch, against 31.7 to 36.9 and 34.6 dB; the schematic core reads 26.7 to 28.4 dB (One tail mirror for both channels). Row fillin_suppression (at least 20 dB) is met, and the stretch row tone_dbc (at most -80 dBc) now misses at every sample at typ, against 6 of 24 before.
+
+The model's parameters of the two drawings at typ without mismatch show where the difference lies. Loaded back from each run's model.json and recomputed with one group of widths changed at a time:
+
+| Change | Drawing before (CI run of 3a59dfd) | Redrawn core (commit a339a01) |
+|---|---|---|
+| none | 34.6 dB | 28.0 dB |
+| loss of the selected channel at the other's chopping edges set to zero | 44.0 dB | 32.6 dB |
+| input kickback set to zero | 37.4 dB | 41.4 dB |
+| every window's selector step set to 0.65 ns | 34.6 dB | 34.9 dB |
+| every window's selector step set to 0.18 ns | 27.4 dB | 28.0 dB |
+| every window's selector step set to zero | 25.7 dB | 26.3 dB |
+
+The kickback and the losses at the other channel's edges are about the same in both drawings (0.55 to 0.70 ns and 0.25 to 0.52 ns), and only their mean counts. The selector steps differ: before, each channel's two windows started with a loss of about 1.16 and 0.14 ns (mean 0.65 ns), and on the redrawn core channel 1's read 1.18 and 0.00 ns but channel 2's 0.38 and -0.83 ns (mean 0.18 ns). The difference between a channel's two chopper states is about 1.2 ns in both channels of both drawings, so channel 2's windows start with 0.8 ns less loss than channel 1's. The mean step partly cancels the kickback and the other losses in the tone, so the cancellation that the drawing before had by chance is gone. What in the redrawn multiplexer or selector shifts channel 2's step was not run down; the selector's skew rose from 1.25 to 1.52 ns at typ. It stays an open design note.
+
 ## Coupling of the clock lines into the signal path
 
 The model bench reads two figures from the capacitors of fillin_core in its netlist, the drawn core's extraction, before it starts its runs. The coupled charge is the largest |C(line, p) - C(line, n)| times vdd over the twelve clock and selector lines (s1, s2, s1b, s2b and the eight chopper phases) and the seven differential pairs of the signal path (o1, c1, d1, o2, c2, d2 and int). Every one of these lines swings from vss to vdd, because the switch drivers level-shift to vdd. The channel ratio compares the total capacitance of each net of channel 1 that keeps its name in the flat extraction with that of its mirror in channel 2 (a, o, c and d on both sides, the four chopper phases, s and sb), and is printed as the larger total over the smaller, less one, in percent. That figure is the same whichever channel is the heavier, so a mirror image of the drawing reads the same, whereas a band of 0.9 to 1.1 on C1/C2 would allow 11% one way round and 10% the other. Parallel capacitors between two nets are summed, and both figures count the extracted wiring capacitors only, not the dummy loads' cap_cmim devices. A named net that no capacitor reaches, or a capacitor line other than 'name net net value', fails the bench. The bench names the line, pair and nets behind both figures in its output and writes the whole table to coupling.txt in its run folder. Rows coupled_charge (at most 0.5 fC, about 2 uV of chopped offset) and channel_ratio (at most 10%) hold them (design review, finding 29).
@@ -536,6 +564,6 @@ Today's drawing misses both rows. `signoff sim signoff/senseamp.toml model --cor
 | slow | 3.0 V | 3.735 fC | the same | 39.88% | the same |
 | fast | 3.6 V | 4.482 fC | the same | 39.88% | the same |
 
-At typ six more line and pair combinations exceed 0.5 fC, all from the output choppers' gate lines, which reach the n side more than the p side: p2xb into c2 (1.146 fC), p1xb into c1 (1.139), p2sb into c2 and p1sb into c1 (0.990 and 0.989), and p2sb into o2 and p1sb into o1 (0.520 and 0.506). Three mirrors exceed 10%: d1n against d2n, s1 against s2 (57.0 and 42.9 fF, 32.7%) and s1b against s2b (14.0 and 18.5 fF, 32.3%). d1p against d2p (9.9%) and a1p against a2p (9.3%) are just within. o1n against o2n reads 0.7%, so a ratio of totals alone would have passed the selector's coupling into the channel outputs. The fix is the core's redraw (the multiplexer mirrored, s1 and s2 run as a pair with a vss line between them and the channel outputs), which is not made yet.
+At typ six more line and pair combinations exceed 0.5 fC, all from the output choppers' gate lines, which reach the n side more than the p side: p2xb into c2 (1.146 fC), p1xb into c1 (1.139), p2sb into c2 and p1sb into c1 (0.990 and 0.989), and p2sb into o2 and p1sb into o1 (0.520 and 0.506). Three mirrors exceed 10%: d1n against d2n, s1 against s2 (57.0 and 42.9 fF, 32.7%) and s1b against s2b (14.0 and 18.5 fF, 32.3%). d1p against d2p (9.9%) and a1p against a2p (9.3%) are just within. o1n against o2n reads 0.7%, so a ratio of totals alone would have passed the selector's coupling into the channel outputs. The core's redraw mirrored the multiplexer and ran s1 and s2 as a pair with a vss track between them and the signal tracks. On its extraction the same bench read 0.239 fC (s1 into c1, 0.840 and 0.767 fF) and 1.82% (a1n and a2n, 26.75 and 26.27 fF) at typ, with every line and pair under 0.5 fC (`signoff sim signoff/senseamp.toml model --corner typ`, commit a339a01); at fast's 3.6 V the same extraction gives 0.261 fC (`python3 -m measure.coupling build/extracted/fillin_core.spice --vdd 3.6`).
 
 The model run took 8 minutes 11 s of wall time and 1337 s of CPU (user and system, from `/usr/bin/time` around the command), on a machine shared with a CI run, for nine runs side by side (the nominal run and the 8 samples of the rows with samples). Each run's ngspice took 140.5 to 142.4 s for the core and 5.4 to 6.6 s for the blocks. Reading the extraction takes about half a second.
