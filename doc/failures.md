@@ -495,6 +495,17 @@ The operating-point benches on the same cells (`signoff sim signoff/senseamp.tom
 The loops bench on the schematic of commit 92cccc0 lost the released loop's operating point at typ (gmin and source stepping, then the transient operating point with a timestep too small), while the same deck found it on the new cells. The bench's nodesets were set on the drawn core, and why the schematic of the old cells failed was not run down. The bench was not run at slow or fast.
 
 
+### The gate capacitor on tg stops the transients
+
+The CI run of commit a312aa6, the first with aux_tail on the redrawn core, took 51.9 minutes of wall time and 363 minutes of CPU and ended SIGNOFF FAIL. The drawn core's sign-off passed (core_offset -3.23 to 1.22 uV at typ, core_offset_corners -2.80 to 1.99 uV at slow and -3.88 to 0.53 uV at fast), and every row of the macro that gave a value was met, but three benches stopped with a timestep too small: the offset bench at typ sample 2 (133.8 us) and slow samples 2 and 7, the start-up bench's slow supply ramp at ens (156.7 us), and the loops bench's transient operating point at typ and fast. The planted fault startup_open then had nothing to catch. Main was left at commit 3a59dfd.
+
+| Attempt | Run | Outcome |
+|---|---|---|
+| 20 fF of wire on the macro's enable (cells/senseamp.spice), on each enable of the start-up bench and on the loops bench's enable | `signoff sim` of startup at slow, offset at typ with 2 samples and at slow with 7, loops at typ and fast | start-up met at slow (0.240 us), offset slow samples 2 and 7 and loops at fast ran, but offset typ sample 2 stopped at the same 133.767 us, offset slow sample 5 stopped at 6.19 us, and loops at typ still found no operating point; not kept |
+| the two 10u/20u fingers of xmc in the extraction replaced by two 0.85 pF linear capacitors from tg to vdd, everything else as in the failing run | the failing run's own deck and cells run again with ngspice in a scratch folder, offset typ sample 2 and loops typ | both ran through: the offset run to 250 us, and loops read aux_cmfb_pm 57.06, int_cmfb_pm 89.71, int_pm 82.79 and aux_loop_pm 86.83 deg and f_x 5.58 kHz at typ |
+
+So the 20u/20u hv PMOS used as a gate capacitor on tg, and not the rest of the change, stops the transients. The fix is a cap_cmim for the decoupling (about 1130 um2 for 1.7 pF, or two halves mirrored about the axis, placed off the matched devices as the dummy centres' capacitors are), with the layout script's capacitor placement taking it, and the offset, start-up and loops benches run again at every corner.
+
 ## The main path's noise above f_x
 
 Above f_x the offset-correction loop no longer corrects the main amplifier, so its own noise, flicker included, is the macro's input noise up to its flicker corner. The band bench (`signoff sim signoff/senseamp.toml band`, a .noise of the whole amplifier at its gain of 10 with the loop closed and the choppers static, the auxiliary channel's generators taken at their density at F_CH) read the largest input-referred density from 100 Hz to 50 kHz as 74.8, 80.0 and 67.8 nV/rtHz at typ, slow and fast on the extracted core, peaking near f_x, with the main amplifier of commit 0dd6bd1 and this round's other cells. With its choppers static the auxiliary chain itself reads 546 to 666 nV/rtHz at 100 Hz, which the chopped circuit moves to F_CH. The per-device densities put the folding sinks xm3 and xm4 on top (44 nV/rtHz each at 3.2 kHz at slow), then the input pair (29 each), with the sinks' flicker corner above 40 kHz. o1 and the folding nodes leave the sinks no room for a lower gm/ID (design review, finding 27), so the fix is gate area at the same density. Each attempt was run first on the band deck's circuit alone, outside signoff with the kit's .spiceinit and the schematic core (the study deck), then on the band and headroom benches:
