@@ -66,7 +66,7 @@ FINGERS = {
 UNITS = {
     "a{c}.m1": 2, "a{c}.m2": 2, "a{c}.mt": 2, "t.md": 2,
     "a{c}.mb": 2, "t.n{c}": 2, "a{c}.mbt": 2, "a{c}.mct": 2,
-    "a{c}.mpt": 2, "a{c}.mbn": 2, "a{c}.mbr": 2, "t.mc": 2,
+    "a{c}.mpt": 2, "a{c}.mbn": 2, "a{c}.mbr": 2,
 }
 
 
@@ -105,7 +105,6 @@ ROWS = [
     ("pload", ["ntap"], ["a{c}.m7", "a{c}.m8", "a{c}.m9", "a{c}.m10", "ntap"]),
     ("pbias_a", PBIAS[0], []),
     ("pbias_b", PBIAS[1], ["a{c}.mpc", "a{c}.m13", "a{c}.m14", "ntap"]),
-    ("decap", ["ntap", "t.mc#1", "ntap", "t.mc#2", "ntap"], []),
     ("drv_n", ["ptap", "~ds.ib2n", "~ds.ib1n", "~ds.nb4", "~ds.nb3", "~ds.l2", "ds.i1n", "ds.l1",
                "ds.na3", "ds.na4", "ds.ia1n", "ds.ia2n", "ptap"],
      ["d{c}.i1n", "d{c}.l1", "d{c}.l2", "d{c}.na3", "d{c}.na4", "d{c}.ia1n", "d{c}.ia2n",
@@ -120,10 +119,9 @@ ROWS = [
      ["d{c}.da1p", "d{c}.da2p", "d{c}.db1p", "d{c}.db2p", "ntap"]),
 ]
 
-# the dummy centres' capacitors sit over the rows above this one, beyond every device they
-# cover, and reach its tracks through via stacks
-CAP_ROW = "nsink"
-CAPS = ["mux.cm{c}"]
+# the dummy centres' capacitors and the tail line's decoupling sit over the rows above their
+# own row, beyond every device they cover, and reach its tracks through via stacks
+CAPS = [("mux.cm{c}", "nsink"), ("t.mc{c}", "pload")]
 
 # ports labelled on their track above a row
 LABELS = {
@@ -414,8 +412,8 @@ class Floor:
         return master, nets, well
 
     def place_caps(self):
-        index = [name for name, _ in self.rows].index(CAP_ROW)
-        for entry in CAPS:
+        for entry, row in CAPS:
+            index = [name for name, _ in self.rows].index(row)
             masters = {}
             for channel in (1, 2):
                 name = entry.format(c=channel)

@@ -79,17 +79,17 @@ The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and
 
 The model bench in the same run, without mismatch, read tau_held of 37.6, 40.7 and 35.4 ns, an input kickback of 0.60, 0.58 and 0.59 ns, a mean loss at the selector edges of 0.65, 0.80 and 0.60 ns, and f_x of 5.66, 3.44 and 10.06 kHz at typ, slow and fast, against 5.66, 3.44 and 10.06 kHz from the loops bench. The model's held tones agree with the tone bench's within 0.5 dB, but its fill-in tone reads 1.2 to 2.7 dB below the transistors'. The model holds neither the main path's own product nor the clock's coupling into it, and what makes up the gap has not been run down. The stretch row tone_dbc therefore reads optimistically; on the transistors the fill-in tone is -79.5, -78.4 and -81.7 dBc (Design failures and open limits, The model against the transistors). Over the mismatch seeds the channels' Gm differ by up to 5.7%, because each channel's tail has its own bias chain, and fill-in is then up to 13.5 dB worse than held for inputs at 2 F_CH + 1 kHz (Design failures and open limits, Gm mismatch between the channels). The whole-circuit tone, agree and amp benches at every corner run in CI on the extracted core. Outside CI, each block's shortest bench was run once at the four crossings of the specification's ranges (slow and hot, fast and hot at 3.0 V, and ss or ff devices with the other passives), and every one met its limits; the table of those runs is in Design failures and open limits, Crossings of the specification's ranges. Open items are in signoff/pending.
 
-The fill-in core was redrawn after that run (Layout, below), with both channels' tails mirrored from one reference branch. On its extraction at typ (`signoff sim` of the tone and model benches, commit a339a01) the fill-in gain at 199 kHz reads 28.5 dB on transistors and 25.8 to 28.3 dB in the model over 8 seeds, where row fillin_suppression asks for 20 dB, the channels' Gm mismatch -0.20 to 0.52%, and the fill-in gain at 101 kHz 7.8 to 28.7 dB, so fill-in is no worse than held there at any seed (Design failures and open limits, One tail mirror for both channels, and Fill-in gain on the redrawn core).
+The fill-in core was redrawn after that run (Layout, below), with both channels' tails mirrored from one reference branch. On its extraction at typ (`signoff sim` of the tone and model benches, commit a339a01, while the tail line was still decoupled by a MOS gate capacitor) the fill-in gain at 199 kHz reads 28.5 dB on transistors and 25.8 to 28.3 dB in the model over 8 seeds, where row fillin_suppression asks for 20 dB, the channels' Gm mismatch -0.20 to 0.52%, and the fill-in gain at 101 kHz 7.8 to 28.7 dB, so fill-in is no worse than held there at any seed (Design failures and open limits, One tail mirror for both channels, and Fill-in gain on the redrawn core).
 
 ## Layout
 
 fillin_core is drawn by layout/fillin_core.py, which reads every device's w, l and nets from the cells under cells/ and places the kit's PCells (generated one at a time through KLayout's Python module) into build/gds/fillin_core.gds. The script holds only what the drawing adds: each device's finger count, the devices split into units, the order of the devices in each row, and the classes of nets that set the order of the tracks. Row positions follow from the devices' widths, and the Metal3 spines and Metal2 tracks are computed from the pins, so a change of size or fingers in a cell needs no coordinate typed by hand. tests/test_layout.py compares the drawn devices, their w and l, nets and finger counts with the cells, because LVS does not compare fingers.
 
-The floor plan is mirrored about a vertical axis, with channel 1 to the left and channel 2 to the right. From the bottom up it holds the dummy loads, the multiplexer on the axis with the cascodes beside it, the folding sinks and CMFB pairs, the nmos bias mirrors, the input pairs with each channel's choppers beside them, the tail devices with the shared reference diode, the loads, the pmos bias mirrors, the decoupling of the tail's gate line, and the three switch drivers, the selector's on the axis. The input pairs, the two tails with the reference diode, and both channels' bias mirrors are each interleaved over two rows as A1 B1 B2 A2 over A2 B2 B1 A1, so a linear gradient cancels within each pair and between the channels. Each driver's input inverter has its PMOS in an NWell of its own on vlogic. The dummy centres' capacitors sit at the two sides above the folding sinks, beyond every device of the rows they cover, with their via stacks on the sinks' tracks.
+The floor plan is mirrored about a vertical axis, with channel 1 to the left and channel 2 to the right. From the bottom up it holds the dummy loads, the multiplexer on the axis with the cascodes beside it, the folding sinks and CMFB pairs, the nmos bias mirrors, the input pairs with each channel's choppers beside them, the tail devices with the shared reference diode, the loads, the pmos bias mirrors, and the three switch drivers, the selector's on the axis. The input pairs, the two tails with the reference diode, and both channels' bias mirrors are each interleaved over two rows as A1 B1 B2 A2 over A2 B2 B1 A1, so a linear gradient cancels within each pair and between the channels. Each driver's input inverter has its PMOS in an NWell of its own on vlogic. The dummy centres' capacitors sit at the two sides above the folding sinks, beyond every device of the rows they cover, with their via stacks on the sinks' tracks, and the two halves of the tail line's decoupling capacitor sit likewise at the sides above the loads.
 
 The clock and selector nets keep 5 um from the signal nets on Metal3 and run above a supply track on Metal2, and both nets of each differential pair rise to the same height beside the switches' gates. The model bench reads two figures from the extraction that signoff hands it. The largest difference of coupling from a clock or selector line to the two nets of a differential pair, times vdd, is 0.24 fC at typ (s1 on c1p and c1n, row coupled_charge, at most 0.5 fC), against 4.11 fC (s2 on o1) before the redraw. The total capacitance of every named net of channel 1 is within 1.8% of its mirror in channel 2 (a1n, row channel_ratio, at most 10%), against 39.9% (d1n) before. Both are from `signoff sim signoff/senseamp.toml model --corner typ` at commit a339a01; counting the internal nets too, the CMFB tail ct differs most, by 4.5%.
 
-The cell is 160.4 um by 166.4 um (26,704 um2), against 168.4 um by 113.5 um (19,113 um2) before the redraw, which held the schematic's sizes and about 70 spine positions in tables of its own. The extra height comes from the second rows of the interleaved devices and the blank tracks beside the nets that cross the axis. Every bench that holds fillin_core simulates its extraction (capacitance only), and signoff/fillin_core.toml signs off the drawn core on its own: DRC, LVS and the core's own input-referred offset over the mismatch set.
+The cell is 207.6 um by 152.9 um (31,735 um2), against 168.4 um by 113.5 um (19,113 um2) before the redraw, which held the schematic's sizes and about 70 spine positions in tables of its own. The extra height comes from the second rows of the interleaved devices and the blank tracks beside the nets that cross the axis, and the extra width from the decoupling capacitors at the sides. Every bench that holds fillin_core simulates its extraction (capacitance only), and signoff/fillin_core.toml signs off the drawn core on its own: DRC, LVS and the core's own input-referred offset over the mismatch set.
 
 ![fillin_core layout](doc/fillin_core_layout.png)
 

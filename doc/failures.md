@@ -417,7 +417,7 @@ The threshold term falls with the tail's length at a given current, not with its
 
 ### The shared gate line
 
-tg carries each channel's tail kick at its chopping edges into the other channel while that one is selected. It is decoupled to vdd by xmc, a 20u/20u hv PMOS used as a gate capacitor (1.7 pF), in place of a cap_cmim: at the diode's 1.14 V it is in inversion at about three times the MIM density, and it sits in the mirror's own well. With the gates of xmd and both xmt, tg carries 2.5 pF, and the diode's 8.0 uS sets a time constant of 0.31 us.
+tg carries each channel's tail kick at its chopping edges into the other channel while that one is selected. It was first decoupled to vdd by xmc, a 20u/20u hv PMOS used as a gate capacitor (1.7 pF), chosen for its density of about three times a cap_cmim's; that device stopped three benches' transients (The gate capacitor on tg stops the transients, below), and tg is now decoupled by two cap_cmim of 24u by 24u (0.86 pF each) mirrored about the axis. With the gates of xmd and both xmt, tg carries 2.5 pF, and the diode's 8.0 uS sets a time constant of 0.31 us.
 
 At a chopping edge of channel 2 its input chopper moves the tail node by 63 mV at peak. xmt's gate-drain capacitance of 2.2 fF, mostly overlap, puts 0.14 fC onto tg, which moves it by 2.2 fF x 63 mV / 2.5 pF = 56 uV and channel 1's tail by gm/ID x 56 uV = 0.022% at peak. xmt's gate-source capacitance ends on vdd, which does not move, so it loads the line and adds no charge. The tail node returns within 20 ns and the charge flows back through the same capacitance, so the dip on tg is followed by a rise of 1.5 uV that decays with the line's 0.31 us. Each of the two parts alone is about 0.5 uV us, an equivalent width of 0.002 ns in the other channel, and together they leave 0.005 uV us or less over the model's reading window (up to 2.4 us after the edge), about 0.00002 ns. The model's width for the selected channel disturbed at the other's chopping edges (cross_ns) read 0.40 ns on the extracted core in the CI run of 92cccc0, 0.17 ns in the design review's reading of an earlier drawing, and 0.008 ns on the schematic (typ, no mismatch). xmc does not change that integral, and it holds the peak to a third of what the gates alone would allow. Note that it does not help against a step coupled onto tg from another line either. Such a step settles within the model's window and costs both channels a width of its charge over the diode's 2 uA, independent of the line's capacitance, for example 0.17 ns for 0.1 fF to a 3.3 V clock or selector line. tg must therefore be routed shielded and away from those lines. The 63 mV, the 56 uV on tg and the integral come from a nominal run of the model's core deck at typ on the schematic (40 us, with tg and both tail currents recorded, 34 s of CPU), in which the hand estimate of the peak came within 1% of the simulated one.
 
@@ -503,8 +503,9 @@ The CI run of commit a312aa6, the first with aux_tail on the redrawn core, took 
 |---|---|---|
 | 20 fF of wire on the macro's enable (cells/senseamp.spice), on each enable of the start-up bench and on the loops bench's enable | `signoff sim` of startup at slow, offset at typ with 2 samples and at slow with 7, loops at typ and fast | start-up met at slow (0.240 us), offset slow samples 2 and 7 and loops at fast ran, but offset typ sample 2 stopped at the same 133.767 us, offset slow sample 5 stopped at 6.19 us, and loops at typ still found no operating point; not kept |
 | the two 10u/20u fingers of xmc in the extraction replaced by two 0.85 pF linear capacitors from tg to vdd, everything else as in the failing run | the failing run's own deck and cells run again with ngspice in a scratch folder, offset typ sample 2 and loops typ | both ran through: the offset run to 250 us, and loops read aux_cmfb_pm 57.06, int_cmfb_pm 89.71, int_pm 82.79 and aux_loop_pm 86.83 deg and f_x 5.58 kHz at typ |
+| xmc replaced in aux_tail by two cap_cmim of 24u by 24u from tg to vdd, mirrored about the axis at the sides above the loads (kept) | `signoff sim` of startup at slow, offset at typ with 2 samples and at slow with 7, and loops at typ and fast, on the redrawn extraction | every run gave its figure: startup 0.236 us at slow, offset 1.06 to 2.22 uV at typ and -2.66 to 2.35 uV at slow, aux_cmfb_pm 57.06 and 52.05, int_cmfb_pm 89.71 and 75.95, int_pm 82.79 and 82.50, aux_loop_pm 86.83 and 85.32 deg at typ and fast |
 
-So the 20u/20u hv PMOS used as a gate capacitor on tg, and not the rest of the change, stops the transients. The fix is a cap_cmim for the decoupling (about 1130 um2 for 1.7 pF, or two halves mirrored about the axis, placed off the matched devices as the dummy centres' capacitors are), with the layout script's capacitor placement taking it, and the offset, start-up and loops benches run again at every corner.
+So the 20u/20u hv PMOS used as a gate capacitor on tg, and not the rest of the change, stops the transients. The decoupling is now two cap_cmim halves placed off the matched devices as the dummy centres' capacitors are, which widens the cell to 207.6 um.
 
 ## The main path's noise above f_x
 
@@ -544,7 +545,7 @@ The crossed-multiplexer fault now lands the pins of channel 2's integrator switc
 
 The dummy centres' capacitors first sat in a row of their own at the bottom. They now sit at the two sides above the folding sinks, over Metal3 spines and tracks only, which took 31 um off the height; their bottom plates on vss shield the spines below them from the top plates. The script stops if a capacitor would cover a device.
 
-The cells give no finger count (ng) for any device of the core, so the layout test compares the drawn fingers with the script's own record there, and with the cell's ng where one is given. The cell grew from 19,113 to 26,704 um2, from the second rows of the interleaved devices and the blank tracks.
+The cells give no finger count (ng) for any device of the core, so the layout test compares the drawn fingers with the script's own record there, and with the cell's ng where one is given. The cell grew from 19,113 to 26,704 um2, from the second rows of the interleaved devices and the blank tracks, and to 31,735 um2 (207.6 by 152.9 um) once the tail line's decoupling became two MIM capacitors at the sides above the loads.
 
 ### Fill-in gain on the redrawn core
 
