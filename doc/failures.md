@@ -505,7 +505,7 @@ The CI run of commit a312aa6, the first with aux_tail on the redrawn core, took 
 | the two 10u/20u fingers of xmc in the extraction replaced by two 0.85 pF linear capacitors from tg to vdd, everything else as in the failing run | the failing run's own deck and cells run again with ngspice in a scratch folder, offset typ sample 2 and loops typ | both ran through: the offset run to 250 us, and loops read aux_cmfb_pm 57.06, int_cmfb_pm 89.71, int_pm 82.79 and aux_loop_pm 86.83 deg and f_x 5.58 kHz at typ |
 | xmc replaced in aux_tail by two cap_cmim of 24u by 24u from tg to vdd, mirrored about the axis at the sides above the loads (kept) | `signoff sim` of startup at slow, offset at typ with 2 samples and at slow with 7, and loops at typ and fast, on the redrawn extraction | every run gave its figure: startup 0.236 us at slow, offset 1.06 to 2.22 uV at typ and -2.66 to 2.35 uV at slow, aux_cmfb_pm 57.06 and 52.05, int_cmfb_pm 89.71 and 75.95, int_pm 82.79 and 82.50, aux_loop_pm 86.83 and 85.32 deg at typ and fast |
 
-So the 20u/20u hv PMOS used as a gate capacitor on tg, and not the rest of the change, stops the transients. The decoupling is now two cap_cmim halves placed off the matched devices as the dummy centres' capacitors are, which widens the cell to 207.6 um. The CI run of that drawing (commit 96b04b1) then stopped in the drawn core's own sign-off: core_offset at typ sample 4 stopped at 67.5 us with a timestep too small at node inp, while the 7 other samples and the 16 of core_offset_corners gave their figures, so the macro's rows were not run. The same bench had run all 24 samples on the drawing with the gate capacitor. The failing run's own deck and cells, rerun with ngspice in a scratch folder, stopped at the same 67.5 us, and ran through to 111 us with the two cap_cmim on tg replaced by linear 0.86 pF capacitors. The kit's cap_cmim puts 55 mOhm in series with its plate (capacitors_mod.lib), a time constant of about 47 fs at 0.86 pF, on a node that swings with every kick of the tails; the dummy centres' capacitors carry the same resistor on quieter nodes. What makes that internal node stop the step control at this sample was not run down, and the redraw has not landed.
+So the 20u/20u hv PMOS used as a gate capacitor on tg, and not the rest of the change, stops the transients. The decoupling is now two cap_cmim halves placed off the matched devices as the dummy centres' capacitors are, which widens the cell to 207.6 um. The CI run of that drawing (commit 96b04b1) then stopped in the drawn core's own sign-off: core_offset at typ sample 4 stopped at 67.5 us with a timestep too small at node inp, while the 7 other samples and the 16 of core_offset_corners gave their figures, so the macro's rows were not run. The same bench had run all 24 samples on the drawing with the gate capacitor. The failing run's own deck and cells, rerun with ngspice in a scratch folder, stopped at the same 67.5 us, and ran through to 111 us with the two cap_cmim on tg replaced by linear 0.86 pF capacitors. The kit's cap_cmim puts 55 mOhm in series with its plate (capacitors_mod.lib), a time constant of about 47 fs at 0.86 pF; the dummy centres' capacitors carry the same resistor and did not stop any run. What makes that internal node stop the step control at this sample was not run down, and the redraw has not landed.
 
 ## The main path's noise above f_x
 
