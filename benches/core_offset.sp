@@ -61,9 +61,10 @@ vfb fb 0 0.3
 * nodes float in power-down, so they get a path for the operating point
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(ip) v(in) v(ch1) v(inp) v(inn)
-* steps of at most 40 ns: with 50 ns, fast sample 2 stopped at the selector edge at 77.5 us
-* (timestep too small at inp)
-.tran 20n 111u 0 40n
+* steps of at most 30 ns: with 50 ns, fast sample 2 stopped at the selector edge at 77.5 us,
+* and with 40 ns typ sample 4 of the core with the tail line's MIM decoupling at the one at
+* 67.5 us (both timestep too small at inp)
+.tran 20n 111u 0 30n
 
 .control
 run
