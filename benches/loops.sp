@@ -126,6 +126,12 @@ xfl lp ln ch1 ch2 sel lintp lintn lib_aux1 lib_aux2 vdd vlogic 0 fillin_core
 .nodeset v(xfl.xds.lt)=0 v(xfl.xds.lb)={vdd} v(xfl.xds.na)=0 v(xfl.xds.nb)={vdd} v(xfl.xds.fba)=0 v(xfl.xds.fbb)={vdd} v(xfl.xds.da1)={vdd} v(xfl.xds.db1)=0
 xdrl rstl lrh lrhb lrl lrlb vdd vlogic 0 switch_driver
 xintl lintp lintn lip lin lip lin lip lin lrh lib_int vdd 0 integrator
+* 1 gohm beside each of its integrating capacitors as well, about 900 times their impedance
+* at 5 kHz, so the loop keeps a finite dc gain. without it the released loop's operating
+* point hung on the loop's whole gain and failed at one corner or another as the netlist's
+* order changed (at slow once the tail line carried its MIM decoupling)
+rlfp lip lintn 1g
+rlfn lin lintp 1g
 vlbp lcp lip dc 0 ac 0
 vlbn lcn lin dc 0 ac 0 180
 ilbp 0 lip dc 0 ac 0

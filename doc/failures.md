@@ -505,7 +505,34 @@ The CI run of commit a312aa6, the first with aux_tail on the redrawn core, took 
 | the two 10u/20u fingers of xmc in the extraction replaced by two 0.85 pF linear capacitors from tg to vdd, everything else as in the failing run | the failing run's own deck and cells run again with ngspice in a scratch folder, offset typ sample 2 and loops typ | both ran through: the offset run to 250 us, and loops read aux_cmfb_pm 57.06, int_cmfb_pm 89.71, int_pm 82.79 and aux_loop_pm 86.83 deg and f_x 5.58 kHz at typ |
 | xmc replaced in aux_tail by two cap_cmim of 24u by 24u from tg to vdd, mirrored about the axis at the sides above the loads (kept) | `signoff sim` of startup at slow, offset at typ with 2 samples and at slow with 7, and loops at typ and fast, on the redrawn extraction | every run gave its figure: startup 0.236 us at slow, offset 1.06 to 2.22 uV at typ and -2.66 to 2.35 uV at slow, aux_cmfb_pm 57.06 and 52.05, int_cmfb_pm 89.71 and 75.95, int_pm 82.79 and 82.50, aux_loop_pm 86.83 and 85.32 deg at typ and fast |
 
-So the 20u/20u hv PMOS used as a gate capacitor on tg, and not the rest of the change, stops the transients. The decoupling is now two cap_cmim halves placed off the matched devices as the dummy centres' capacitors are, which widens the cell to 207.6 um. The CI run of that drawing (commit 96b04b1) then stopped in the drawn core's own sign-off: core_offset at typ sample 4 stopped at 67.5 us with a timestep too small at node inp, while the 7 other samples and the 16 of core_offset_corners gave their figures, so the macro's rows were not run. The same bench had run all 24 samples on the drawing with the gate capacitor. The failing run's own deck and cells, rerun with ngspice in a scratch folder, stopped at the same 67.5 us, and ran through to 111 us with the two cap_cmim on tg replaced by linear 0.86 pF capacitors. The kit's cap_cmim puts 55 mOhm in series with its plate (capacitors_mod.lib), a time constant of about 47 fs at 0.86 pF; the dummy centres' capacitors carry the same resistor and did not stop any run. What makes that internal node stop the step control at this sample was not run down, and the redraw has not landed.
+So the 20u/20u hv PMOS used as a gate capacitor on tg, and not the rest of the change, stops the transients. The decoupling is now two cap_cmim halves placed off the matched devices as the dummy centres' capacitors are, which widens the cell to 207.6 um. The CI run of that drawing (commit 96b04b1) then stopped in the drawn core's own sign-off: core_offset at typ sample 4 stopped at 67.5 us with a timestep too small at node inp, while the 7 other samples and the 16 of core_offset_corners gave their figures, so the macro's rows were not run. The same bench had run all 24 samples on the drawing with the gate capacitor. The failing run's own deck and cells, rerun with ngspice in a scratch folder, stopped at the same 67.5 us, and ran through to 111 us with the two cap_cmim on tg replaced by linear 0.86 pF capacitors. The kit's cap_cmim puts 55 mOhm in series with its plate (capacitors_mod.lib), a time constant of about 47 fs at 0.86 pF; the dummy centres' capacitors carry the same resistor and did not stop any run. What makes that internal node stop the step control at this sample was not run down.
+
+The stop is at 67.5 us, the selector's edge that hands the integrator to channel 2, and ngspice reports a step of 5e-20 s there, which is what is left of a step cut eight times over by Newton iterations that do not converge. The failing run's deck was run again in scratch folders with one option changed at a time, each with ngspice alone outside signoff (six to eight runs side by side, so the times are longer than a quiet run's):
+
+| Change to the bench's options or its .tran line | Outcome at typ sample 4 |
+|---|---|
+| itl4=50, or itl4=100 with itl3=8 | stopped at 67.5 us |
+| gmin=1e-13 | stopped at 67.5 us |
+| abstol=1e-13 and vntol=1e-7 | stopped at 67.5 us |
+| chgtol=1e-16 | stopped at 67.5 us |
+| first step 10 ns instead of 20 ns | stopped at 67.5 us |
+| trtol=3 | ran to 111 us, 197 s |
+| cshunt=1e-16 (0.1 fF on every node) | ran to 111 us, 173 s |
+| steps of at most 30 ns instead of 40 ns | ran to 111 us, 176 s |
+| steps of at most 20 ns | ran to 111 us, 151 s |
+
+The bench now takes steps of at most 30 ns, a change of the bench's numerics alone, as the 40 ns limit before it was for fast sample 2. All 24 samples then ran (`signoff sim signoff/fillin_core.toml core_offset --samples 8` at typ, slow and fast, commit 38f0d71): -3.68 to 0.32 uV at typ, -3.20 to 0.95 uV at slow and -4.38 to -0.27 uV at fast, in 1385, 1361 and 1241 s of CPU for the eight runs of each corner (eight and four at a time), about 170 s a run against 102 to 146 s in the CI run of 3ea83a2.
+
+The CI run of commit 38f0d71, with that step limit, passed the drawn core's sign-off and every row of the macro but the four of the loops bench, which found no operating point for its released offset-correction loop at slow (gmin and source stepping failed, then the transient operating point stopped at en). It took 65.1 minutes of wall time and 464 minutes of CPU (user and system). The released loop's only dc path through its integrator is the loop itself, so the operating point hangs on the loop's whole gain. Each change below was run on that loop alone, the bench's deck with its other loops left out (ngspice outside signoff, scratch folders), and then as the bench:
+
+| Change | Outcome |
+|---|---|
+| a nodeset on tg from the settled transient | slow: no operating point |
+| the same and 10 fF of wire on en, as in the start-up bench | slow, typ and fast found it on the loop alone; as the whole bench (`signoff sim signoff/senseamp.toml loops`) typ and fast then lost it |
+| nodesets on tg and on the core's channel nodes a1, a2, o1 and o2 from the settled transient, with and without the wire on en | slow and fast found it, typ lost it (the gain network's self-heating node went to NaN) |
+| 1 GOhm beside each integrating capacitor of the released copy, as the other copy has (kept) | found by the first Newton iteration at every corner, on the loop alone and as the whole bench, with the decks of 38f0d71 and with the nodeset and wire above |
+
+So which corner failed moved with the netlist's order rather than with the circuit. The resistors are about 900 times the 30 pF capacitors' impedance at 5 kHz, so they leave the loop gain near f_x as it was: `signoff sim signoff/senseamp.toml loops --corner C` read aux_loop_pm 86.88, 87.73 and 85.35 deg at typ, slow and fast with f_x 5.58, 3.41 and 9.87 kHz, against 86.83 and 85.32 deg at typ and fast without them on the same drawing, and aux_cmfb_pm 57.06, 62.60 and 52.05, int_cmfb_pm 89.71, 101.26 and 75.95 and int_pm 82.79, 83.11 and 82.50 deg, in 228, 273 and 204 s of CPU.
 
 ## The main path's noise above f_x
 
