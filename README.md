@@ -44,7 +44,7 @@ The model bench (benches/model.py) takes every parameter from simulations at the
 
 ## Results
 
-The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below but the bias start-up is from one run: `bash .ci/run` on a clean clone of commit 92cccc0 with an empty HOME, which took 71.1 minutes of wall time and 347 minutes of CPU on 8 cores shared with other work (load average about 20). `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS. `signoff run signoff/senseamp.toml` ended SIGNOFF FAIL, because the start-up bench stopped at slow with a timestep too small at its enable input, and so the planted start-up fault could catch nothing; every other row was met and the two other faults were caught. The start-up figures are from `signoff sim signoff/senseamp.toml startup` at each corner on commit d3365b7, which gives the bench's enable inputs their wire load (Design failures and open limits, Start-up of the transients). Three stretch rows of the specification and two of the project's own are printed: offset_stretch and vn_band_nv are met, and tone_dbc and fillin_101 are missed (below). The last column says what the figure comes from: the drawn core's extraction (capacitance only), the schematic, the model (whose parameters come from the extraction), or the RTL. signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figures are estimates from .noise with the choppers held static, because ngspice has no periodic noise analysis; the band figure counts the auxiliary channel's generators at their density at F_CH. The buffer, noise, band, headroom and start-up benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
+The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below but the bias start-up is from one run: `bash .ci/run` on a clean clone of commit 92cccc0 with an empty HOME, which took 71.1 minutes of wall time and 347 minutes of CPU on 8 cores shared with other work (load average about 20). `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS. `signoff run signoff/senseamp.toml` ended SIGNOFF FAIL, because the start-up bench stopped at slow with a timestep too small at its enable input, and so the planted start-up fault could catch nothing; every other row was met and the two other faults were caught. The start-up figures are from `signoff sim signoff/senseamp.toml startup` at each corner on commit d3365b7, which gives the bench's enable inputs their wire load (Design failures and open limits, Start-up of the transients). The CI run of commit 3a59dfd, which holds that change, ended SIGNOFF PASS in both sign-offs, with every row met, all four planted faults caught and the same figures. Three stretch rows of the specification and two of the project's own are printed: offset_stretch and vn_band_nv are met, and tone_dbc and fillin_101 are missed (below). The last column says what the figure comes from: the drawn core's extraction (capacitance only), the schematic, the model (whose parameters come from the extraction), or the RTL. signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figures are estimates from .noise with the choppers held static, because ngspice has no periodic noise analysis; the band figure counts the auxiliary channel's generators at their density at F_CH. The buffer, noise, band, headroom and start-up benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
 
 | Row | Limit | typ | slow | fast | From |
 |---|---|---|---|---|---|

@@ -141,7 +141,7 @@ The CI run of commit 92cccc0, with the band bench, sat_margin and the buffer row
 | band | 3 | 18 to 141 s | 3.0 min |
 | startup, headroom (both ends), pd, seq_tb, seq_flow | 12 | 85 s or less | 7.6 min |
 
-The start-up bench stopped at slow in that run (Start-up of the transients), so its fault could catch nothing and the run ended SIGNOFF FAIL.
+The start-up bench stopped at slow in that run (Start-up of the transients), so its fault could catch nothing and the run ended SIGNOFF FAIL. The CI run of commit 3a59dfd, with the enable inputs' wire load, ended SIGNOFF PASS in both sign-offs with the same figures and start-up at 0.316, 0.236 and 0.334 us, in 3572 s (59.5 minutes) of wall time and 348 minutes of CPU, again with other simulations beside it (load average about 10).
 
 ### Where the time goes
 
