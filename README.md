@@ -44,42 +44,44 @@ The model bench (benches/model.py) takes every parameter from simulations at the
 
 ## Results
 
-The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below but the bias start-up is from one run: `bash .ci/run` on a clean clone of commit 92cccc0 with an empty HOME, which took 71.1 minutes of wall time and 347 minutes of CPU on 8 cores shared with other work (load average about 20). `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS. `signoff run signoff/senseamp.toml` ended SIGNOFF FAIL, because the start-up bench stopped at slow with a timestep too small at its enable input, and so the planted start-up fault could catch nothing; every other row was met and the two other faults were caught. The start-up figures are from `signoff sim signoff/senseamp.toml startup` at each corner on commit d3365b7, which gives the bench's enable inputs their wire load (Design failures and open limits, Start-up of the transients). The CI run of commit 3a59dfd, which holds that change, ended SIGNOFF PASS in both sign-offs, with every row met, all four planted faults caught and the same figures. Three stretch rows of the specification and two of the project's own are printed: offset_stretch and vn_band_nv are met, and tone_dbc and fillin_101 are missed (below). The last column says what the figure comes from: the drawn core's extraction (capacitance only), the schematic, the model (whose parameters come from the extraction), or the RTL. signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figures are estimates from .noise with the choppers held static, because ngspice has no periodic noise analysis; the band figure counts the auxiliary channel's generators at their density at F_CH. The buffer, noise, band, headroom and start-up benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
+The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below is from one run: `bash .ci/run` on a clean clone of commit 34d9bd0 with an empty HOME, the fill-in core redrawn from its schematic with one tail mirror for both channels (Layout, below), which took 46.7 minutes of wall time and 323 minutes of CPU on 8 cores. 224 tests passed, `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS, and `signoff run signoff/senseamp.toml` ended SIGNOFF PASS with its 32 rows met and its three planted faults caught. Three stretch rows of the specification and two of the project's own are printed: offset_stretch, vn_band_nv and fillin_101 are met, and tone_dbc is missed at all 24 samples (below). The last column says what the figure comes from: the drawn core's extraction (capacitance only), the schematic, the model (whose parameters come from the extraction), or the RTL. signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figures are estimates from .noise with the choppers held static, because ngspice has no periodic noise analysis; the band figure counts the auxiliary channel's generators at their density at F_CH. The buffer, noise, band, headroom and start-up benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
 
 | Row | Limit | typ | slow | fast | From |
 |---|---|---|---|---|---|
-| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz, model over 8 seeds (fillin_suppression) | at least 20 dB | 31.70 to 36.93 dB | 31.74 to 40.49 dB | 32.16 to 35.85 dB | model |
-| fill-in gain on the same tone, transistors (function_typ, function_corners) | at least 20 dB | 33.3 dB | 34.4 dB | 33.5 dB | extracted core |
-| 1 kHz tone, selector held / fill-in, transistors | | -46.2 / -79.5 dBc | -44.0 / -78.4 dBc | -48.3 / -81.7 dBc | extracted core |
-| 1 kHz tone, selector held / fill-in, model without mismatch | | -46.5 / -81.1 dBc | -44.5 / -81.1 dBc | -48.6 / -82.9 dBc | model |
-| 1 kHz tone with fill-in over 8 seeds (stretch row tone_dbc) | at most -80 dBc | -83.3 to -78.8 dBc | -84.8 to -76.9 dBc | -84.3 to -81.2 dBc | model, 6 of 24 missed |
-| model less transistors, 5 kHz tone from 105 kHz, selector held (model_agreement) | within 3 dB | -0.58 dB | -0.57 dB | -0.51 dB | model and extracted core |
-| 5 kHz tone at 105 kHz, held, model / transistors | | -54.9 / -54.4 dBc | -55.1 / -54.5 dBc | -55.5 / -55.0 dBc | model and extracted core |
-| fill-in gain at 101 kHz over 8 seeds, fill-in no worse than held (stretch row fillin_101) | at least 0 dB | -11.9 to 12.6 dB | -13.5 to 16.3 dB | -9.8 to 10.7 dB | model, 18 of 24 missed |
-| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -3.07 to -0.19 uV | -3.88 to -0.72 uV | -2.19 to 0.26 uV | extracted core |
-| core's own input-referred offset over 8 seeds (core_offset at typ, core_offset_corners at slow and fast, in the drawn core's sign-off) | within 100 uV | -4.12 to -1.99 uV | -3.45 to -1.21 uV | -4.85 to -2.67 uV | extracted core |
+| fill-in gain on the 1 kHz tone, 20 mV peak at 199 kHz, model over 8 seeds (fillin_suppression) | at least 20 dB | 26.22 to 29.18 dB | 26.52 to 30.70 dB | 26.93 to 29.30 dB | model |
+| fill-in gain on the same tone, transistors (function_typ, function_corners) | at least 20 dB | 28.4 dB | 29.0 dB | 29.4 dB | extracted core |
+| 1 kHz tone, selector held / fill-in, transistors | | -45.5 / -73.9 dBc | -43.3 / -72.4 dBc | -47.5 / -76.9 dBc | extracted core |
+| 1 kHz tone, selector held / fill-in, model without mismatch | | -45.8 / -73.9 dBc | -43.8 / -72.9 dBc | -47.8 / -76.2 dBc | model |
+| 1 kHz tone with fill-in over 8 seeds (stretch row tone_dbc) | at most -80 dBc | -74.8 to -72.5 dBc | -74.2 to -70.8 dBc | -77.0 to -75.0 dBc | model, 24 of 24 missed |
+| model less transistors, 5 kHz tone from 105 kHz, selector held (model_agreement) | within 3 dB | -0.55 dB | -0.54 dB | -0.49 dB | model and extracted core |
+| 5 kHz tone at 105 kHz, held, model / transistors | | -54.2 / -53.7 dBc | -54.3 / -53.8 dBc | -54.7 / -54.2 dBc | model and extracted core |
+| fill-in gain at 101 kHz over 8 seeds, fill-in no worse than held (stretch row fillin_101) | at least 0 dB | 6.7 to 36.6 dB | 6.1 to 28.7 dB | 7.6 to 31.0 dB | model, none missed |
+| input offset over 8 seeds (offset; offset_stretch within 20 uV) | within 100 uV | -1.70 to 2.22 uV | -2.66 to 2.35 uV | -1.48 to 2.24 uV | extracted core |
+| core's own input-referred offset over 8 seeds (core_offset at typ, core_offset_corners at slow and fast, in the drawn core's sign-off) | within 100 uV | -3.68 to 0.32 uV | -3.20 to 0.95 uV | -4.38 to -0.27 uV | extracted core |
 | unity-gain buffer phase margin (buffer_pm; buffer_pm_cm at vcm 0.8 and 1.0 V) | at least 55 deg | 63.4 deg | 64.6 deg | 60.6 deg | extracted core |
 | unity-gain frequency (buffer_gbw; buffer_gbw_cm at vcm 0.8 and 1.0 V) | at least 1 MHz | 1.46 MHz | 1.23 MHz | 1.72 MHz | extracted core |
-| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 214 us | 314 us | 154 us | extracted core |
-| supply current (supply_current) | at most 100 uA at typ | 90.0 uA | | | extracted core |
-| power-down current at 105 C (pd_current) | at most 200 nA | 6.6 nA | | | extracted core |
+| wake-up with a 5 mV main offset (wake_time) | at most 500 us | 234 us | 314 us | 154 us | extracted core |
+| supply current (supply_current) | at most 100 uA at typ | 93.1 uA | | | extracted core |
+| power-down current at 105 C (pd_current) | at most 200 nA | 6.5 nA | | | extracted core |
 | output in power-down, out - ref (pd_output) | within 10 mV | 0.26 mV | | | extracted core |
-| input white noise, estimate (noise) | at most 60 nV/rtHz | 36.8 | 34.4 | 39.1 | extracted core |
-| largest input density from 100 Hz to 50 kHz, loop closed, estimate (stretch row vn_band_nv) | at most 60 nV/rtHz | 50.8 | 51.6 | 49.8 | extracted core |
-| bias start-up (startup) | at most 50 us | 0.32 us | 0.24 us | 0.33 us | schematic (the bias is not drawn), commit d3365b7 |
+| input white noise, estimate (noise) | at most 60 nV/rtHz | 37.4 | 35.0 | 39.8 | extracted core |
+| largest input density from 100 Hz to 50 kHz, loop closed, estimate (stretch row vn_band_nv) | at most 60 nV/rtHz | 51.2 | 51.9 | 50.2 | extracted core |
+| bias start-up (startup) | at most 50 us | 0.31 us | 0.24 us | 0.33 us | schematic (the bias is not drawn) |
 | least vds - vdsat in the signal path, worse of vcm 0.8 and 1.0 V (sat_margin) | at least 100 mV | 154.8 mV | 132.5 mV | 124.8 mV | schematic by design (the bench probes devices) |
-| selector break-before-make gap (selector_gap, selector_gap_max) | 5 to 20 ns | 13.2 to 14.7 ns | 12.8 to 14.4 ns | 14.2 to 15.8 ns | extracted core, the model bench's run |
-| selector skew between the channels (selector_skew) | at most 10 ns | 1.25 ns | 2.78 ns | 0.76 ns | extracted core, the model bench's run |
-| handover skew on the shared edge (handover) | at most 0.5 ns | 0.0005 ns | 0.0006 ns | 0.0005 ns | extracted core, the model bench's run |
-| dummy load against the integrator's input (dummy_match) | 0.9 to 1.1 | 0.990 | 0.971 | 0.981 | extracted core, the model bench's run |
-| auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop (aux_cmfb_pm, int_cmfb_pm, int_pm, aux_loop_pm) | at least 45, 45, 55 and 55 deg | 56.5, 90.0, 82.8 and 86.8 deg | 62.3, 101.8, 83.1 and 87.6 deg | 51.3, 75.5, 82.5 and 85.2 deg | the offset-correction loop's copy on the extracted core, the others on the cells; f_x of 5.66, 3.44 and 10.06 kHz |
+| selector break-before-make gap (selector_gap, selector_gap_max) | 5 to 20 ns | 14.8 to 14.9 ns | 14.5 to 14.6 ns | 15.9 to 16.0 ns | extracted core, the model bench's run |
+| selector skew between the channels (selector_skew) | at most 10 ns | 1.50 ns | 3.35 ns | 0.94 ns | extracted core, the model bench's run |
+| handover skew on the shared edge (handover) | at most 0.5 ns | 0.0008 ns | 0.0010 ns | 0.0007 ns | extracted core, the model bench's run |
+| dummy load against the integrator's input (dummy_match) | 0.9 to 1.1 | 0.990 | 0.970 | 0.980 | extracted core, the model bench's run |
+| charge coupled differentially from a clock or selector line into the signal path, worst line and pair (coupled_charge, the project's own) | at most 0.5 fC | 0.24 fC | 0.22 fC | 0.26 fC | extracted core, s1 into c1 |
+| channel 1 against channel 2, worst net's total capacitance (channel_ratio, the project's own) | at most 10% | 1.8% | 1.8% | 1.8% | extracted core, a1n and a2n |
+| auxiliary CMFB, integrator CMFB and integrator phase margins, offset-correction loop (aux_cmfb_pm, int_cmfb_pm, int_pm, aux_loop_pm) | at least 45, 45, 55 and 55 deg | 57.1, 89.7, 82.8 and 86.9 deg | 62.6, 101.3, 83.1 and 87.7 deg | 52.0, 75.9, 82.5 and 85.4 deg | the offset-correction loop's copy on the extracted core, the others on the cells; f_x of 5.58, 3.42 and 9.87 kHz |
 | sequencer bench and reset test (seq_bench, seq_reset) | 0 | 0 failures, 0 unknown outputs | | | RTL |
 | sequencer setup and hold slack at slow and fast with a 5% derate, worse corner (seq_setup_slack, seq_hold_slack) | at least 0 | 49.17 ns, 0.130 ns | | | routed sequencer (ORFS) |
 | sequencer routing violations (seq_route) | 0 | 0 | | | routed sequencer (ORFS) |
 
-The model bench in the same run, without mismatch, read tau_held of 37.6, 40.7 and 35.4 ns, an input kickback of 0.60, 0.58 and 0.59 ns, a mean loss at the selector edges of 0.65, 0.80 and 0.60 ns, and f_x of 5.66, 3.44 and 10.06 kHz at typ, slow and fast, against 5.66, 3.44 and 10.06 kHz from the loops bench. The model's held tones agree with the tone bench's within 0.5 dB, but its fill-in tone reads 1.2 to 2.7 dB below the transistors'. The model holds neither the main path's own product nor the clock's coupling into it, and what makes up the gap has not been run down. The stretch row tone_dbc therefore reads optimistically; on the transistors the fill-in tone is -79.5, -78.4 and -81.7 dBc (Design failures and open limits, The model against the transistors). Over the mismatch seeds the channels' Gm differ by up to 5.7%, because each channel's tail has its own bias chain, and fill-in is then up to 13.5 dB worse than held for inputs at 2 F_CH + 1 kHz (Design failures and open limits, Gm mismatch between the channels). The whole-circuit tone, agree and amp benches at every corner run in CI on the extracted core. Outside CI, each block's shortest bench was run once at the four crossings of the specification's ranges (slow and hot, fast and hot at 3.0 V, and ss or ff devices with the other passives), and every one met its limits; the table of those runs is in Design failures and open limits, Crossings of the specification's ranges. Open items are in signoff/pending.
+The model bench in the same run, without mismatch, read tau_held of 40.9, 44.3 and 38.8 ns, an input kickback of 0.66, 0.62 and 0.64 ns, a loss at the selector edges of 0.18, 0.27 and 0.22 ns on average (0.60, 0.68 and 0.57 ns in magnitude), a loss of the selected channel at the other channel's chopping edges (cross_ns) of 0.35, 0.43 and 0.33 ns, and f_x of 5.58, 3.42 and 9.87 kHz at typ, slow and fast, against 5.58, 3.41 and 9.87 kHz from the loops bench. The model's held tones agree with the tone bench's within 0.5 dB, and its fill-in tones read 0.0 dB, 0.5 dB below and 0.7 dB above the transistors'. The model holds neither the main path's own product nor the clock's coupling into it (Design failures and open limits, The model against the transistors). Over the mismatch seeds the channels' Gm differ by -0.58 to 0.24%, -0.68 to 0.31% and -0.50 to 0.21% at typ, slow and fast, since both channels' tails mirror one reference branch, and fill-in is at least 6.1 dB better than held for inputs at 2 F_CH + 1 kHz at every seed (Design failures and open limits, One tail mirror for both channels). The whole-circuit tone, agree and amp benches at every corner run in CI on the extracted core. Outside CI, each block's shortest bench was run once at the four crossings of the specification's ranges (slow and hot, fast and hot at 3.0 V, and ss or ff devices with the other passives) on an earlier drawing of the core, and every one met its limits; the table of those runs is in Design failures and open limits, Crossings of the specification's ranges. Open items are in signoff/pending.
 
-The fill-in core was redrawn after that run (Layout, below), with both channels' tails mirrored from one reference branch. On its extraction at typ (`signoff sim` of the tone and model benches, commit a339a01, while the tail line was still decoupled by a MOS gate capacitor) the fill-in gain at 199 kHz reads 28.5 dB on transistors and 25.8 to 28.3 dB in the model over 8 seeds, where row fillin_suppression asks for 20 dB, the channels' Gm mismatch -0.20 to 0.52%, and the fill-in gain at 101 kHz 7.8 to 28.7 dB, so fill-in is no worse than held there at any seed (Design failures and open limits, One tail mirror for both channels, and Fill-in gain on the redrawn core).
+The redraw moved the fill-in gain at 199 kHz from 33.3 to 28.4 dB on transistors at typ and from 31.7 to 40.5 dB to 26.2 to 30.7 dB in the model over the 24 seeds (the CI runs of 3a59dfd and 34d9bd0), still above row fillin_suppression's 20 dB, and the stretch row tone_dbc, missed at 6 of 24 seeds before, is now missed at all 24. The model puts the difference in the selector steps of channel 2's windows, which start with about 0.8 ns less loss than channel 1's, so the mean step no longer offsets the kickback and the other losses as it did by chance on the drawing before; the schematic core reads about the same as the redrawn one. What shifts channel 2's step has not been run down (Design failures and open limits, Fill-in gain on the redrawn core).
 
 ## Layout
 

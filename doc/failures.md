@@ -534,6 +534,8 @@ The CI run of commit 38f0d71, with that step limit, passed the drawn core's sign
 
 So which corner failed moved with the netlist's order rather than with the circuit. The resistors are about 900 times the 30 pF capacitors' impedance at 5 kHz, so they leave the loop gain near f_x as it was: `signoff sim signoff/senseamp.toml loops --corner C` read aux_loop_pm 86.88, 87.73 and 85.35 deg at typ, slow and fast with f_x 5.58, 3.41 and 9.87 kHz, against 86.83 and 85.32 deg at typ and fast without them on the same drawing, and aux_cmfb_pm 57.06, 62.60 and 52.05, int_cmfb_pm 89.71, 101.26 and 75.95 and int_pm 82.79, 83.11 and 82.50 deg, in 228, 273 and 204 s of CPU.
 
+The CI run of commit 34d9bd0, with the resistors, passed both sign-offs: 224 tests, SIGNOFF PASS for fillin_core and for senseamp with its 32 rows met and its three faults caught, in 46.7 minutes of wall time and 323 minutes of CPU (user and system) on 8 cores, with no other simulation beside it. Its tone runs took 507 to 523 s held and 770 to 806 s in fill-in, the agree bench's transistor runs 384 to 391 s, and each model core run 148 to 156 s (the benches' own timers).
+
 ## The main path's noise above f_x
 
 Above f_x the offset-correction loop no longer corrects the main amplifier, so its own noise, flicker included, is the macro's input noise up to its flicker corner. The band bench (`signoff sim signoff/senseamp.toml band`, a .noise of the whole amplifier at its gain of 10 with the loop closed and the choppers static, the auxiliary channel's generators taken at their density at F_CH) read the largest input-referred density from 100 Hz to 50 kHz as 74.8, 80.0 and 67.8 nV/rtHz at typ, slow and fast on the extracted core, peaking near f_x, with the main amplifier of commit 0dd6bd1 and this round's other cells. With its choppers static the auxiliary chain itself reads 546 to 666 nV/rtHz at 100 Hz, which the chopped circuit moves to F_CH. The per-device densities put the folding sinks xm3 and xm4 on top (44 nV/rtHz each at 3.2 kHz at slow), then the input pair (29 each), with the sinks' flicker corner above 40 kHz. o1 and the folding nodes leave the sinks no room for a lower gm/ID (design review, finding 27), so the fix is gate area at the same density. Each attempt was run first on the band deck's circuit alone, outside signoff with the kit's .spiceinit and the schematic core (the study deck), then on the band and headroom benches:
@@ -590,6 +592,8 @@ The model's parameters of the two drawings at typ without mismatch show where th
 | every window's selector step set to zero | 25.7 dB | 26.3 dB |
 
 The kickback and the losses at the other channel's edges are about the same in both drawings (0.55 to 0.70 ns and 0.25 to 0.52 ns), and only their mean counts. The selector steps differ: before, each channel's two windows started with a loss of about 1.16 and 0.14 ns (mean 0.65 ns), and on the redrawn core channel 1's read 1.18 and 0.00 ns but channel 2's 0.38 and -0.83 ns (mean 0.18 ns). The difference between a channel's two chopper states is about 1.2 ns in both channels of both drawings, so channel 2's windows start with 0.8 ns less loss than channel 1's. The mean step partly cancels the kickback and the other losses in the tone, so the cancellation that the drawing before had by chance is gone. What in the redrawn multiplexer or selector shifts channel 2's step was not run down; the selector's skew rose from 1.25 to 1.52 ns at typ. It stays an open design note.
+
+The CI run of commit 34d9bd0, the redrawn core with the tail line's MIM decoupling, read the same picture at every corner: 28.36, 29.03 and 29.39 dB on transistors at typ, slow and fast, 26.22 to 30.70 dB in the model over the 24 samples, and tone_dbc -77.0 to -70.8 dBc, missed at all 24 (the drawing before: 33.29 to 34.38 dB, 31.70 to 40.49 dB, and missed at 6 of 24 in the CI run of 3a59dfd). The model without mismatch read the selector steps as 0.18, 0.27 and 0.22 ns on average and 0.60, 0.68 and 0.57 ns in magnitude at typ, slow and fast.
 
 ## Coupling of the clock lines into the signal path
 
