@@ -1,4 +1,4 @@
-* bias start-up after supply ramps and an enable edge, into the blocks that the bias feeds
+* bias start-up after supply ramps, an enable edge and a late logic rail, into the blocks that the bias feeds
 
 * trapezoidal integration leaves a slowly decaying error on the ammeter
 * currents after the start-up kick, so gear is used. at the default reltol
@@ -65,8 +65,18 @@ xbe vdde 0 vloge ene obe oae1 oae2 oie oce bias
 vme obe le 0
 xle vdde cme le oae1 oae2 oie oce bias_loads
 
+* supply up first, then vlogic and en together, as with en tied to vlogic
+vddl vddl 0 pwl(0 0 1u {vdd})
+vcml cml 0 pwl(0 0 1u {vcm})
+vlogl vlogl 0 pwl(0 0 50u 0 60u {vlogic})
+renl vlogl enl 2k
+xwl enl 0 cparasitic c=10f
+xbl vddl 0 vlogl enl obl oal1 oal2 oil ocl bias
+vml obl ll 0
+xll vddl cml ll oal1 oal2 oil ocl bias_loads
+
 .control
-save i(vmf) i(vms) i(vme)
+save i(vmf) i(vms) i(vme) i(vml)
 tran 10n 350u 0 50n
 
 * final current, mean over the last 20 us
@@ -74,6 +84,11 @@ let window = time ge 330u
 let final_fast = mean(i(vmf) * window) / mean(window)
 let final_slow = mean(i(vms) * window) / mean(window)
 let final_enable = mean(i(vme) * window) / mean(window)
+let final_late = mean(i(vml) * window) / mean(window)
+
+* late case, bias current before vlogic and en rise
+let before = (time ge 40u) * (time lt 50u)
+let ib_before = mean(i(vml) * before) / mean(before)
 
 * time from the event to the last sample outside 10 % of final, to within one step (50 ns).
 * a core that never starts settles to leakage, so a final current under 0.25 ua
@@ -93,22 +108,34 @@ let last = vecmax(time * outside) - 20u
 let started = final_enable gt 0.25u
 let t_enable = started * last * (last gt 0) + (1 - started) * (350u - 20u)
 
+let outside = abs(i(vml) - final_late) gt 0.1 * final_late
+let last = vecmax(time * outside) - 50u
+let started = final_late gt 0.25u
+let t_late = started * last * (last gt 0) + (1 - started) * (350u - 50u)
+
 let t_on = t_fast * (t_fast ge t_slow) + t_slow * (t_slow gt t_fast)
 let t_on = t_on * (t_on ge t_enable) + t_enable * (t_enable gt t_on)
+let t_on = t_on * (t_on ge t_late) + t_late * (t_late gt t_on)
 
 let ib_fast_ua = final_fast * 1e6
 let ib_slow_ua = final_slow * 1e6
 let ib_enable_ua = final_enable * 1e6
+let ib_late_ua = final_late * 1e6
+let ib_before_ua = ib_before * 1e6
 let t_fast_us = t_fast * 1e6
 let t_slow_us = t_slow * 1e6
 let t_enable_us = t_enable * 1e6
+let t_late_us = t_late * 1e6
 let t_on_us = t_on * 1e6
 echo "ib_fast_ua = $&ib_fast_ua"
 echo "ib_slow_ua = $&ib_slow_ua"
 echo "ib_enable_ua = $&ib_enable_ua"
+echo "ib_late_ua = $&ib_late_ua"
+echo "ib_before_ua = $&ib_before_ua"
 echo "t_fast_us = $&t_fast_us"
 echo "t_slow_us = $&t_slow_us"
 echo "t_enable_us = $&t_enable_us"
+echo "t_late_us = $&t_late_us"
 echo "t_on_us = $&t_on_us"
 .endc
 
