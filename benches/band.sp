@@ -25,7 +25,7 @@ vcm cm 0 {vcm}
 
 * bias and static clocks: channel 1 selected, both choppers straight, integrator running
 ren vlogic en 2k
-xbl vdd 0 vlogic en lib_main lib_aux1 lib_aux2 lib_int lib_cor bias
+xbl vdd 0 en lib_main lib_aux1 lib_aux2 lib_int lib_cor bias
 rch1 vlogic ch1 1k
 rch2 vlogic ch2 1k
 rsel sel 0 1k

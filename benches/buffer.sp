@@ -28,7 +28,7 @@ vlog vlogic 0 {vlogic}
 vcm cm 0 {vcm}
 
 ren vlogic en 2k
-xbias vdd 0 vlogic en ibm iba1 iba2 ibi ibc bias
+xbias vdd 0 en ibm iba1 iba2 ibi ibc bias
 
 * ammeters on the bias outputs
 vmain ibm ib_main 0

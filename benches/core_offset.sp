@@ -46,7 +46,7 @@ vrst rstr 0 pwl(0 0 10u {vdd} 16.25u {vdd} 16.252u 0)
 rrst rstr rh 1.5k
 
 * the core, its bias and the integrator
-xb vdd 0 vlogic en ib_main ib_aux1 ib_aux2 ib_int ib_cor bias
+xb vdd 0 en ib_main ib_aux1 ib_aux2 ib_int ib_cor bias
 xfill inp inn ch1 ch2 sel intp intn ib_aux1 ib_aux2 vdd vlogic 0 fillin_core
 xint intp intn ip in ip in ip in rh ib_int vdd 0 integrator
 

@@ -11,7 +11,7 @@ vcm cm 0 {vcm}
 * the enable level shifter is bistable in the operating point, so it is pointed at its enabled state
 .nodeset v(xbias.enh)={vdd} v(xbias.enhb)=0
 ren vlogic en 2k
-xbias vdd 0 vlogic en ibm iba1 iba2 ibi ibc bias
+xbias vdd 0 en ibm iba1 iba2 ibi ibc bias
 
 * ammeters on the bias outputs
 vmain ibm ib_main 0

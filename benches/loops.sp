@@ -8,7 +8,7 @@ vcm cm 0 {vcm}
 ren vlogic en 2k
 * the enable level shifter is bistable in the operating point, so it is pointed at its enabled state
 .nodeset v(xbias.enh)={vdd} v(xbias.enhb)=0
-xbias vdd 0 vlogic en ibm iba1 iba2 ibi ibc bias
+xbias vdd 0 en ibm iba1 iba2 ibi ibc bias
 
 * ammeters on the bias outputs
 vmain ibm ib_main 0
@@ -117,7 +117,7 @@ xw24 rlb 0 cparasitic c=1f
 * offset-correction loop, a second copy with the loop closed through the main amplifier
 * and the gain network into the core's inputs, broken at cor_ota's inputs. the core
 * takes the same static clocks, so channel 1 drives the integrator.
-xbl vdd 0 vlogic en lib_main lib_aux1 lib_aux2 lib_int lib_cor bias
+xbl vdd 0 en lib_main lib_aux1 lib_aux2 lib_int lib_cor bias
 .nodeset v(xbl.enh)={vdd} v(xbl.enhb)=0
 xfl lp ln ch1 ch2 sel lintp lintn lib_aux1 lib_aux2 vdd vlogic 0 fillin_core
 * its drivers likewise, by their schematic names, which the bench tool maps onto the extraction

@@ -7,7 +7,7 @@ vlog vlogic 0 {vlogic}
 * the enable level shifter is bistable in the operating point, so it is pointed at its enabled state
 .nodeset v(xb.enh)={vdd} v(xb.enhb)=0
 ren vlogic en 2k
-xb vdd 0 vlogic en ib_main ib_aux1 ib_aux2 ib_int ib_cor bias
+xb vdd 0 en ib_main ib_aux1 ib_aux2 ib_int ib_cor bias
 
 * main amplifier at its gain of 10 into 20 pF, fed through the bench source's 1 kohm
 vsig sig cm dc 0 ac 1

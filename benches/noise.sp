@@ -27,7 +27,7 @@ vcm cm 0 {vcm}
 
 * bias
 ren vlogic en 2k
-xbias vdd 0 vlogic en ib_main ib_aux1 ib_aux2 ib_int ib_cor bias
+xbias vdd 0 en ib_main ib_aux1 ib_aux2 ib_int ib_cor bias
 xlm ib_main ib_main 0 0 sg13_hv_nmos w=1u l=4u
 
 * inputs, with the amplifier output held at the common mode
@@ -62,7 +62,7 @@ vca ca 0 0.3
 vcb cb 0 0.3
 
 * integrator alone, fed by a noiseless current as the channel's high output impedance does
-xbiasi vdd 0 vlogic en ib_maini ib_aux1i ib_aux2i ib_inti ib_cori bias
+xbiasi vdd 0 en ib_maini ib_aux1i ib_aux2i ib_inti ib_cori bias
 xlmi ib_maini ib_maini 0 0 sg13_hv_nmos w=1u l=4u
 xla1i ib_aux1i ib_aux1i 0 0 sg13_hv_nmos w=1u l=4u
 xla2i ib_aux2i ib_aux2i 0 0 sg13_hv_nmos w=1u l=4u

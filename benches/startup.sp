@@ -40,7 +40,7 @@ vcmf cmf 0 pwl(0 0 10u 0 11u {vcm})
 vlogf vlogf 0 {vlogic}
 renf vlogf enf 2k
 xwf enf 0 cparasitic c=10f
-xbf vddf 0 vlogf enf obf oaf1 oaf2 oif ocf bias
+xbf vddf 0 enf obf oaf1 oaf2 oif ocf bias
 vmf obf lf 0
 xlf vddf cmf lf oaf1 oaf2 oif ocf bias_loads
 
@@ -50,18 +50,19 @@ vcms cms 0 pwl(0 0 10u 0 210u {vcm})
 vlogs vlogs 0 {vlogic}
 rens vlogs ens 2k
 xws ens 0 cparasitic c=10f
-xbs vdds 0 vlogs ens obs oas1 oas2 ois ocs bias
+xbs vdds 0 ens obs oas1 oas2 ois ocs bias
 vms obs ls 0
 xls vdds cms ls oas1 oas2 ois ocs bias_loads
 
-* enable edge, supply up
-vdde vdde 0 {vdd}
-vcme cme 0 {vcm}
+* enable edge, supply up. the supply ramps from zero, since with it up at the start and
+* the bias off the blocks' floating nodes leave no operating point.
+vdde vdde 0 pwl(0 0 1u {vdd})
+vcme cme 0 pwl(0 0 1u {vcm})
 vloge vloge 0 {vlogic}
 vene ene0 0 pulse(0 {vlogic} 20u 1n 1n 1 2)
 rene ene0 ene 2k
 xwe ene 0 cparasitic c=10f
-xbe vdde 0 vloge ene obe oae1 oae2 oie oce bias
+xbe vdde 0 ene obe oae1 oae2 oie oce bias
 vme obe le 0
 xle vdde cme le oae1 oae2 oie oce bias_loads
 
@@ -71,7 +72,7 @@ vcml cml 0 pwl(0 0 1u {vcm})
 vlogl vlogl 0 pwl(0 0 50u 0 60u {vlogic})
 renl vlogl enl 2k
 xwl enl 0 cparasitic c=10f
-xbl vddl 0 vlogl enl obl oal1 oal2 oil ocl bias
+xbl vddl 0 enl obl oal1 oal2 oil ocl bias
 vml obl ll 0
 xll vddl cml ll oal1 oal2 oil ocl bias_loads
 

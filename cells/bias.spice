@@ -1,10 +1,11 @@
-.subckt bias vdd vss vlogic en ib_main ib_aux1 ib_aux2 ib_int ib_cor
+.subckt bias vdd vss en ib_main ib_aux1 ib_aux2 ib_int ib_cor
 
-* level shifter, vlogic to vdd
-xlsip enlb en vlogic vlogic sg13_hv_pmos w=1u l=0.4u ; minimum length, logic inverter
-xlsin enlb en vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum length, logic inverter
+* level shifter, en to vdd
+* enw is ratioed, so en low holds the latch disabled whether or not vlogic is up
+xlsw enw en vss vss sg13_hv_nmos w=1u l=0.45u ; sinks microamps at 1.08 v, slow corner, against xlsu
+xlsu enw vss vdd vdd sg13_hv_pmos w=0.3u l=200u ; weak pull-up, 0.09 to 0.24 ua over the corners, drawn only while enabled
 xlsna enhb en vss vss sg13_hv_nmos w=4u l=0.45u ; overpowers xlspa at 1.08 v gate drive, slow corner
-xlsnb enh enlb vss vss sg13_hv_nmos w=4u l=0.45u ; matches xlsna
+xlsnb enh enw vss vss sg13_hv_nmos w=4u l=0.45u ; matches xlsna
 xlspa enhb enh vdd vdd sg13_hv_pmos w=0.3u l=2u ; weak load, w/l 0.15
 xlspb enh enhb vdd vdd sg13_hv_pmos w=0.3u l=2u ; matches xlspa
 
@@ -76,6 +77,6 @@ xw16 po5 vss cparasitic c=2f ; 10 um of metal2
 xw17 st vss cparasitic c=4f ; 20 um of metal2
 xw18 enh vss cparasitic c=13f ; 60 um of metal2, to the power-down pulls
 xw19 enhb vss cparasitic c=13f ; 60 um of metal2, to the power-down pulls
-xw20 enlb vss cparasitic c=2f ; 10 um of metal2
+xw20 enw vss cparasitic c=2f ; 10 um of metal2
 
 .ends
