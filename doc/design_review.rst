@@ -222,3 +222,19 @@ The drawn core was reviewed against its netlists, its extraction and its runs, a
      - serious
      - The model takes each channel's Gm in each chopper state and both window lengths from the core and prints the Gm mismatch and the fill-in gain at 101 kHz. Both channels' tails xmt (12u/8u) mirror one reference branch, the cell aux_tail, through a shared gate line decoupled to vdd by two 0.86 pF MIM capacitors, and are drawn interleaved with the reference diode, so their ratio depends on the two xmt alone (0.27% at one sigma from the kit's mismatch).
      - The model's test of e/pi at 2 F_CH + 1 kHz, and the project's stretch row fillin_101 (fill-in no worse than held, 8 samples at each corner). On the extraction at typ the Gm mismatch over the samples went from -4.4 to 4.1% to -0.20 to 0.52%, and fillin_101 from -11.9 to 12.6 dB to 7.8 to 28.7 dB (design failure notes, One tail mirror for both channels). In the CI run of commit 34d9bd0, with the MIM decoupling, the Gm mismatch read -0.68 to 0.31% over the 24 samples and fillin_101 6.1 to 36.6 dB, met at all 24, against 18 of 24 missed in the CI run of 3a59dfd.
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - vlogic and en rising after vdd left the bias off (never at ff, 3.6 V, -40 C).
+     - serious
+     - en pulls a ratioed node that holds the enable latch disabled while en is low.
+     - The start-up bench's late case, and row startup_fast_cold.

@@ -44,7 +44,7 @@ The model bench (benches/model.py) takes every parameter from simulations at the
 
 ## Results
 
-The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below is from one run: `bash .ci/run` on a clean clone of commit 34d9bd0 with an empty HOME, the fill-in core redrawn from its schematic with one tail mirror for both channels (Layout, below), which took 46.7 minutes of wall time and 323 minutes of CPU on 8 cores. 224 tests passed, `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS, and `signoff run signoff/senseamp.toml` ended SIGNOFF PASS with its 32 rows met and its three planted faults caught. Three stretch rows of the specification and two of the project's own are printed: offset_stretch, vn_band_nv and fillin_101 are met, and tone_dbc is missed at all 24 samples (below). The last column says what the figure comes from: the drawn core's extraction (capacitance only), the schematic, the model (whose parameters come from the extraction), or the RTL. signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figures are estimates from .noise with the choppers held static, because ngspice has no periodic noise analysis; the band figure counts the auxiliary channel's generators at their density at F_CH. The buffer, noise, band, headroom and start-up benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
+The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs). Every figure in the table below is from one run: `bash .ci/run` on a clean clone of commit 34d9bd0 with an empty HOME, the fill-in core redrawn from its schematic with one tail mirror for both channels (Layout, below), which took 46.7 minutes of wall time and 323 minutes of CPU on 8 cores. 224 tests passed, `signoff run signoff/fillin_core.toml` ended SIGNOFF PASS, and `signoff run signoff/senseamp.toml` ended SIGNOFF PASS with its 32 rows met and its three planted faults caught. The bias's enable level shifter changed after that run, so the start-up rows and the supply current are from `signoff sim signoff/senseamp.toml startup` and `amp` at commit 4c6c1ab, which reran pd, buffer, loops, noise, headroom and band at one corner each with the figures of that run. Three stretch rows of the specification and two of the project's own are printed: offset_stretch, vn_band_nv and fillin_101 are met, and tone_dbc is missed at all 24 samples (below). The last column says what the figure comes from: the drawn core's extraction (capacitance only), the schematic, the model (whose parameters come from the extraction), or the RTL. signoff's own table marks every row of the macro "on the schematic", since the macro's other cells are not drawn. The noise figures are estimates from .noise with the choppers held static, because ngspice has no periodic noise analysis; the band figure counts the auxiliary channel's generators at their density at F_CH. The buffer, noise, band, headroom and start-up benches at some corners reach their operating point through ngspice's transient fallback, which signoff notes; the node voltages it gives were checked against a plain operating point started from them at slow (Design failures and open limits, Crossings of the specification's ranges).
 
 | Row | Limit | typ | slow | fast | From |
 |---|---|---|---|---|---|
@@ -61,12 +61,13 @@ The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and
 | unity-gain buffer phase margin (buffer_pm; buffer_pm_cm at vcm 0.8 and 1.0 V) | at least 55 deg | 63.4 deg | 64.6 deg | 60.6 deg | extracted core |
 | unity-gain frequency (buffer_gbw; buffer_gbw_cm at vcm 0.8 and 1.0 V) | at least 1 MHz | 1.46 MHz | 1.23 MHz | 1.72 MHz | extracted core |
 | wake-up with a 5 mV main offset (wake_time) | at most 500 us | 234 us | 314 us | 154 us | extracted core |
-| supply current (supply_current) | at most 100 uA at typ | 93.1 uA | | | extracted core |
+| supply current (supply_current) | at most 100 uA at typ | 93.2 uA | | | extracted core, commit 4c6c1ab |
 | power-down current at 105 C (pd_current) | at most 200 nA | 6.5 nA | | | extracted core |
 | output in power-down, out - ref (pd_output) | within 10 mV | 0.26 mV | | | extracted core |
 | input white noise, estimate (noise) | at most 60 nV/rtHz | 37.4 | 35.0 | 39.8 | extracted core |
 | largest input density from 100 Hz to 50 kHz, loop closed, estimate (stretch row vn_band_nv) | at most 60 nV/rtHz | 51.2 | 51.9 | 50.2 | extracted core |
-| bias start-up (startup) | at most 50 us | 0.31 us | 0.24 us | 0.33 us | schematic (the bias is not drawn) |
+| bias start-up after a supply ramp, an enable edge, or vlogic and en rising after vdd (startup) | at most 50 us | 6.11 us | 7.99 us | 4.64 us | schematic (the bias is not drawn), commit 4c6c1ab |
+| the same at ff, 3.6 V, -40 C, bcs passives, a crossing of the ranges (startup_fast_cold, the project's own) | at most 50 us | | | 5.33 us | schematic, commit 4c6c1ab |
 | least vds - vdsat in the signal path, worse of vcm 0.8 and 1.0 V (sat_margin) | at least 100 mV | 154.8 mV | 132.5 mV | 124.8 mV | schematic by design (the bench probes devices) |
 | selector break-before-make gap (selector_gap, selector_gap_max) | 5 to 20 ns | 14.8 to 14.9 ns | 14.5 to 14.6 ns | 15.9 to 16.0 ns | extracted core, the model bench's run |
 | selector skew between the channels (selector_skew) | at most 10 ns | 1.50 ns | 3.35 ns | 0.94 ns | extracted core, the model bench's run |

@@ -45,6 +45,33 @@ The first whole-circuit transients started with `uic`, and the core bench then s
 
 The start-up bench, once its bias fed the blocks' own inputs and the bias and main amplifier carried their wire loads, stopped at slow in the CI run of commit 92cccc0 with a timestep too small at 157 us of its slow supply ramp, at the enable input ens behind its 2 kOhm source (`signoff sim signoff/senseamp.toml startup --corner slow` gave the same). The earlier run at slow, before the wire loads and the larger main amplifier, read 0.236 us. The enable input carried no capacitance of its own, so the level shifter's gate-drain coupling met only the 2 kOhm resistor. Each case's enable net now carries 10 fF of wire (the kit's cparasitic, about 45 um of metal2 from the pin to the bias), and the bench reads t_on_us 0.316, 0.236 and 0.334 us at typ, slow and fast (65, 188 and 66 s of CPU). The planted fault startup_open still reads 330 us at typ with it.
 
+## Start-up with vlogic after vdd
+
+With vdd up first and vlogic and en rising together afterwards (the start-up bench's late case, en from 50 to 60 us), the bias of commit 320148d started 2.98 us after en at typ and 160.6 us after it at fast, and never at ff, 3.6 V, -40 C, where 0.00002 uA flowed at the end of the run. At slow it already ran 0.715 uA before en rose (`signoff sim signoff/senseamp.toml startup`, commit cc94c52). While vlogic was at 0 V, both pull-downs of the enable latch had 0 V on their gates, the latch powered up with enh at vdd, and en's later rise gave the start-up capacitor no edge, so the multiplier left its zero-current state only through leakage. The vlogic inverter that drove the latch's second pull-down is replaced by a node, enw, that en pulls low against a weak PMOS to vdd, so en low holds the latch disabled whether or not vlogic is up, and en's rise drives both sides of the latch as before. The weak PMOS draws 0.09 to 0.24 uA while enabled. The bench's enable case also ramps its supply from zero now, because with vdd up at time zero and the bias off no operating point was found (gmin and source stepping and the transient operating point, at vdde).
+
+The repairs tried first drove enh and enhb from the ratioed node through inverters. Rows marked "outside signoff" are the bench's own decks from signoff's run folders, run with ngspice and the kit's .spiceinit with only the bias edited.
+
+| Level shifter | Run | Result |
+|---|---|---|
+| enw, inverter to enh, second inverter to enhb, pull-up four 0.3u/100u PMOS in series | `signoff sim` startup at typ, slow and fast | no operating point at any corner (transient operating point, trouble at ene) |
+| the same with one 0.3u/200u pull-up | outside signoff, typ, slow, fast and fast at -40 C | late case 9.0, 3.7 and 7.6 us at typ, fast and fast at -40 C; at slow st rose only to 1.86 V, because enhb fell after enh and its pull held st, and the bias stayed off (300 us) |
+| enhb taken from enw, one inverter to enh | outside signoff, the same corners | late case never started at typ and fast, since the slow fall of enhb held st as enh rose |
+| three inverters, so enhb falls one stage before enh rises | `signoff sim` startup, and outside signoff at typ, slow and fast at 27 and -40 C | started at every corner that ran (5.26, 6.74 and 3.82 us), but timestep too small as the chain switched: typ at 55 us (xbl.enw), slow at 157 us (ens), fast at -40 C at 20 us (ene) |
+| the same with cshunt 1e-16, abstol 1e-11, vntol 1e-5, itl4 100, maxord 2, trapezoidal, klu or pivrel 1e-2; inverters at l=1u; an ideal 20 MOhm pull-up; positive feedback from the first inverter onto enw | outside signoff, from two to six of the decks each | each stopped with a timestep too small at one or more decks, most often fast at -40 C |
+| enw on the gate of the latch's second pull-down (kept) | `signoff sim` startup at typ, slow and fast, commit 4c6c1ab | met at every corner, below |
+
+With positive feedback on enw, at fast and -40 C, the late case alone ran, while the late case beside any one of the other cases stopped, so the trouble followed the run's timestep history rather than one device. The kept latch, the cell's own from before, switches under drive from both sides and ran in every deck.
+
+| Corner | t_on_us (late case) | t_enable_us | Bias before en | Run time |
+|---|---|---|---|---|
+| typ | 6.11 | 0.32 | 0.9 pA | 122 s |
+| slow | 7.99 | 0.24 | off | 258 s |
+| fast | 4.64 | 0.33 | 59 pA | 118 s |
+| fast at -40 C (row startup_fast_cold) | 5.33 | 0.24 | 6 pA | 161 s |
+| typ at -40 C | 6.48 | 0.27 | 0.08 pA | 300 s |
+
+These are `signoff sim signoff/senseamp.toml startup --corner CORNER` at commit 4c6c1ab, with seven other runs beside them (wall time of each run folder; the case before took 65 to 188 s of CPU). The fast ramp reads 0.14 to 0.19 us and the slow ramp 0 us, as before. On the same commit buffer at slow (64.6 deg, 1.229 MHz), loops at slow, noise at typ (37.4 nV/rtHz), headroom at fast (124.8 mV), band at slow (51.9 nV/rtHz) and pd at typ and 105 C (6.56 nA, 0.26 mV) read the figures of the CI run of 34d9bd0.
+
 ## Operating point of the loop-gain benches
 
 The buffer bench lost its operating point at the slow corner and then at typ after unrelated changes in the cells, with ngspice reporting trouble at the enable input. The bias's enable level shifter is a latch, and its enabled state is not the only DC solution. The buffer and loops benches now give it a `.nodeset` towards the enabled state, and the bench checks that each bias output carries about 1 uA.
